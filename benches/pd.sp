@@ -1,0 +1,38 @@
+Masvif power-down current with the clock running
+* avdd and dvdd taken apart from a transient, after the macro has been awake once
+
+.include $ROOT/cells/masvif.spice
+Vdd avdd 0 {vdd}
+Vdv dvdd 0 {dvdd}
+Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
+Rclk clk_s clk_g 1k
+Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
+Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
+Cclk clk 0 20f                              ; estimated clock net from the sensor chip
+Vpd pd_s 0 pwl(0 0 1.5u 0 1.5003u {dvdd})
+Rpd pd_s pd 1k
+Cpdn pd 0 10f                              ; estimated pd net
+Vref vref_s 0 1.1
+Rref vref_s vref 100
+Vin vin_s 0 1.5
+Rin vin_s vin 10k
+
+Xdut vin vref clk pd pulse avdd dvdd 0 masvif
+Cpulse pulse 0 10f                         ; estimated load of the counter input
+
+.control
+set num_threads=1
+tran 1n 4u
+let ia = -i(Vdd)
+let idv = -i(Vdv)
+meas tran i_avdd avg ia from=3u to=4u
+meas tran i_dvdd avg idv from=3u to=4u
+meas tran v_hold find v(xdut.vint) at=4u
+let i_pd = (i_avdd + i_dvdd) * 1e6
+let i_avdd_ua = i_avdd * 1e6
+let i_dvdd_ua = i_dvdd * 1e6
+echo "i_pd_ua = $&i_pd"
+echo "i_avdd_ua = $&i_avdd_ua"
+echo "i_dvdd_ua = $&i_dvdd_ua"
+.endc
+.end

@@ -1,0 +1,153 @@
+"""Figures that ngspice cannot take itself, from the files a deck wrote in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CLOCK = 20e-9
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def startup(folder):
+    time, (current, supply) = measure.read_table(folder / "startup.dat", 2)
+    release = 1e-6
+    first = time < 5e-6
+    after_release = measure.settle_time(time[first], current[first], release, 0.1)
+    # the ramp case counts from the start of the 1 us avdd ramp at 6 us
+    if supply[-1] < 0.99 * supply[0] or np.max(supply[(time > 5.5e-6) & (time < 6e-6)]) > 0.01:
+        raise measure.MeasureError("supply ramp not as the deck sets it")
+    after_ramp = measure.settle_time(time, current, 6e-6, 0.1)
+    measure.emit("t_start_us", after_release * 1e6)
+    measure.emit("t_start_us", after_ramp * 1e6)
+
+
+def lin(folder):
+    for name in ("up", "dn"):
+        vin, (current,) = measure.read_table(folder / f"lin_{name}.dat", 1)
+        if len(vin) != 9:
+            raise measure.MeasureError(f"lin_{name}.dat: {len(vin)} inputs, nine expected")
+        if np.min(current) <= 0:
+            raise measure.MeasureError(f"{name} current does not flow into its output")
+        measure.emit(f"{name}_err_pct", measure.line_error_pct(vin, current))
+        measure.emit(f"i_{name}13_ua", current[0] * 1e6)
+        measure.emit(f"i_{name}15_ua", current[-1] * 1e6)
+
+
+def wake(folder):
+    release = 1e-6
+    for name in ("up", "dn"):
+        time, (current,) = measure.read_table(folder / f"wake_{name}.dat", 1)
+        final = current[-1]
+        if final <= 0:
+            raise measure.MeasureError(f"{name} current does not flow into its output")
+        ready = measure.settle_time(time, current, release, 0.01)
+        near = np.nonzero((time >= release) & (np.abs(current - final) <= 0.1 * final))[0]
+        slew = time[near[0]] - release
+        measure.emit("t_ready_us", ready * 1e6)
+        measure.emit(f"t_slew_{name}_us", slew * 1e6)
+        measure.emit(f"t_settle_{name}_us", (ready - slew) * 1e6)
+
+
+def pulse_edges(time, pulse):
+    level = 0.5 * np.max(pulse)
+    if level <= 0.1:
+        return np.array([])
+    return measure.crossings(time, pulse, level, rising=True)
+
+
+def whole(folder):
+    release = 0.5e-6
+    time, (pulse, hip, lop, vint, supply, vl, direction) = measure.read_table(folder / "whole.dat", 7)
+    edges = pulse_edges(time, pulse)
+    edges = edges[edges > release]
+    measure.emit("periods", max(len(edges) - 1, 0))
+    measure.emit("overlaps", measure.overlap_cycles(time, hip, lop, 0.5 * supply[-1], CLOCK, release))
+    measure.emit("vint_min_v", float(np.min(vint[time > release + 1e-6])))
+    measure.emit("vint_max_v", float(np.max(vint[time > release + 1e-6])))
+
+    # vl must have settled on its new tap before the lo comparator is clocked again:
+    # compare vl at each top turn with vl at the bottom turn that follows
+    half = 0.5 * supply[-1]
+    tops = measure.crossings(time, direction, half, rising=True)
+    bottoms = measure.crossings(time, direction, half, rising=False)
+    drift = [abs(np.interp(b, time, vl) - np.interp(t, time, vl))
+             for t in tops for b in bottoms[bottoms > t][:1]]
+    if not drift:
+        raise measure.MeasureError("no down ramp after a top turn")
+    measure.emit("vl_drift_mv", max(drift) * 1e3)
+
+
+def periods(folder):
+    for name in ("13", "15"):
+        time, (pulse,) = measure.read_table(folder / f"periods{name}.dat", 1)
+        shortest, longest = measure.period_range(pulse_edges(time, pulse), CLOCK, 3, 10)
+        measure.emit(f"n{name}_clk", shortest)
+        measure.emit(f"n{name}_clk", longest)
+
+
+def power(folder):
+    time, (pulse, avdd_power, dvdd_power) = measure.read_table(folder / "power.dat", 3)
+    edges = pulse_edges(time, pulse)
+    edges = edges[edges > 1.5e-6]
+    if len(edges) < 3:
+        raise measure.MeasureError(f"{len(edges)} pulses after the wake, three needed")
+    window = (time >= edges[0]) & (time <= edges[-1])
+    span = edges[-1] - edges[0]
+    analog = np.trapezoid(avdd_power[window], time[window]) / span
+    digital = np.trapezoid(dvdd_power[window], time[window]) / span
+    measure.emit("p_uw", (analog + digital) * 1e6)
+    measure.emit("p_avdd_uw", analog * 1e6)
+    measure.emit("p_dvdd_uw", digital * 1e6)
+    measure.emit("power_periods", len(edges) - 1)
+
+
+def span(folder):
+    frequency = {}
+    for name in ("13", "15"):
+        time, (vint,) = measure.read_table(folder / f"span{name}.dat", 1)
+        rising = measure.crossings(time, vint, 0.75, rising=True)
+        if len(rising) < 2:
+            raise measure.MeasureError(f"span{name}.dat: {len(rising)} rising crossings of 0.75 V, two needed")
+        frequency[name] = 1e-6 / (rising[1] - rising[0])
+        measure.emit(f"f{name}_mhz", frequency[name])
+    measure.emit("df_mhz", frequency["15"] - frequency["13"])
+
+
+def seq(folder):
+    time, (pulse,) = measure.read_table(folder / "seq.dat", 1)
+    edges = pulse_edges(time, pulse)
+    early = edges[edges < 24e-6]
+    if len(early):
+        raise measure.MeasureError(f"{len(early)} pulses before the release")
+    measure.emit("periods", max(len(edges) - 1, 0))
+
+
+BENCHES = {"span": span, "seq": seq, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "periods": periods,
+           "power": power}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[sys.argv[1]](run_dir())
+    except measure.MeasureError as error:
+        print(f"post {sys.argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

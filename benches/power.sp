@@ -1,0 +1,30 @@
+Masvif active power at vin 1.5 V over whole output periods
+* avdd plus dvdd, averaged between two pulse edges after the wake has settled
+
+.include $ROOT/cells/masvif.spice
+Vdd avdd 0 {vdd}
+Vdv dvdd 0 {dvdd}
+Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
+Rclk clk_s clk_g 1k
+Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
+Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
+Cclk clk 0 20f                              ; estimated clock net from the sensor chip
+Vpd pd_s 0 pwl(0 {dvdd} 0.2u {dvdd} 0.2003u 0)
+Rpd pd_s pd 1k
+Cpdn pd 0 10f                              ; estimated pd net
+Vref vref_s 0 1.1
+Rref vref_s vref 100
+Vin vin_s 0 1.5
+Rin vin_s vin 10k
+
+Xdut vin vref clk pd pulse avdd dvdd 0 masvif
+Cpulse pulse 0 10f                         ; estimated load of the counter input
+
+.control
+set num_threads=1
+tran 1n 4.5u
+let pa = -v(avdd) * i(Vdd)
+let pdv = -v(dvdd) * i(Vdv)
+wrdata power.dat v(pulse) pa pdv
+.endc
+.end

@@ -1,0 +1,26 @@
+.subckt masvif vin vref clk pd pulse avdd dvdd vss
+
+* BIAS AND V-TO-I
+Xbias avdd vss pd_h pdb_h nbias pcas ncas bias
+Xvi avdd vss vin vref vg vr vr nbias pcas ncas pd_h pdb_h vi
+Xmir avdd vss vg pcas ncas ngd pd_h pdb_h mirror
+
+* INTEGRATOR
+Xcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
+Xcint vint vss cint
+
+* WINDOW
+Xlad vref vss vh vhold vl sel0_h sel0b_h sel1_h sel1b_h ladder
+Xchi avdd vss clk_hi vint vh hip hin cmp
+Xclo avdd vss clk_lo vl vint lop lon cmp
+Xrs avdd vss hip lop clk_h pd_h up upb dn dnb dir_h clk_hi clk_lo rslatch
+
+* LEVEL SHIFTERS
+Xlpd avdd dvdd vss pd pd_h pdb_h lsup_fs
+Xlck avdd dvdd vss gclk clk_h clk_hb lsup
+Xls0 avdd dvdd vss sel0 sel0_h sel0b_h lsup
+Xls1 avdd dvdd vss sel1 sel1_h sel1b_h lsup
+
+* 1.2 V SIDE
+Xpg dvdd vss dir_h clk pd pulse gclk sel0 sel1 pulsegen
+.ends masvif

@@ -1,0 +1,37 @@
+# Design notes
+
+Each failure met while designing, with its cause and fix. Figures are from the schematic, at tt unless a corner is named, from `signoff sim signoff/masvif.toml BENCH --corner C` or from one-off ngspice decks where that is said.
+
+## Simulator and benches
+
+- **Steady current drifted over microseconds.** A 2u/2u hv NMOS with fixed gate and drain drifted 2 % over 7 us in a transient (one-off deck), and a copy of the bias current fell from 1.18 to 1.04 uA while nbias stayed put. Cause: the trapezoidal rule at reltol 1e-3. Fix: `method=gear` for every run (in `[spice]`); gear at reltol 1e-3 and 1e-4 both hold the current to the last digit.
+- **Power-down operating point did not converge.** The whole circuit with pd high gave NaN on every node after gmin and source stepping. Removing either vi or intcore made it converge, which points at the nodes between two off devices on the vg path. Fix: `rshunt=1e12` in `[spice]` (3 pA a node at 3.3 V, under 1 nA for the whole macro). A circuit-level fix (defined levels on those nodes in power-down) is still to be found.
+- **Timestep too small at the clk pin.** With the bench clock through 200 ohm into a bare gate, ngspice stopped at reltol 1e-3 naming node clk; with 1 kohm and an estimated 20 fF it still stopped in the periods run at tt and the whole run at fast. In one-off runs of the failing whole deck at fast, the same deck passed with a CMOS clock driver, without rshunt, with a 0.5 ns print step, or with `cshunt=1e-16`. Fix: the benches drive clk from two sg13g2_inv_1 on dvdd (the sensor chip's driver) into the estimated 20 fF net, and every run adds 0.1 fF a node (`cshunt`).
+- **Whole-circuit runs are slow.** About 90 to 115 s of CPU a simulated microsecond (one-off decks). Most devices are in the 1.2 V standard cells of pulsegen (about 320 transistors of some 570). reltol 1e-4 was 2.3 times slower than 1e-3 with the same turn times; trtol 20 was faster but stopped with a timestep error. The periods bench simulates 20 us and sets the CI time.
+- **Figures lost between runs in a deck.** Vectors made after one `tran` are gone after the next, and `.meas` cannot take a parameter inside `.control`. Fix: values that cross runs are carried in `set` variables.
+- **Extra figures judged.** Intermediate `meas` results print as `name = number`. Fix: those lines go to `/dev/null` and only the figures are echoed.
+
+## Bias
+
+- **Start-up overshoot.** A strong start-up device (1u/0.5u) drove the branch to 42 uA and the settling was slow. Fix: a 0.3u/2u start-up device; the branch settles to 10 % in 0.22 us after release (0.43 us at slow).
+
+## V-to-I (vi)
+
+- **nbias collapsed at wake.** An nbias pass gate with the local sink gates pulled to vss took charge from nbias at release (0.81 to 0.19 V, 50 ns to recover); wake at slow was 0.81 us. Fix: one NMOS switch in the common source of the sinks, and smaller tail devices; wake at slow 0.63 us (vi alone).
+- **Load cascode tops near triode.** A 1u/4u diode for the load cascode bias left 0.2 V across the load tops against a 0.18 V Vdsat. Fix: 1u/8u, 0.28 to 0.36 V.
+- **Larger sinks spoiled the wake.** Four times the sink area cut the I_R offset only from 0.33 to 0.26 uA sigma and gave a 7 % overshoot at wake (0.82 us at slow). Reverted. The I_R offset (about 13 mV sigma at the input, 20 fixed-seed samples of the vi bench) moves the absolute frequency, not the span or linearity, and has no row yet.
+
+## Comparator
+
+- **Strong tail, large offset.** A 4u/0.4u tail switch gave 17.4 and 9.6 mV offset sigma (lo, hi): the pair ran at large overdrive and the latch mismatch reached the input. Fix: a current-limited 0.3u/1u tail, 4.9 and 4.0 mV.
+- **Long tail, slow decision.** A 0.6u/4u tail coupled the clock edge into the tail node and starved regeneration: 4.8 ns. Fix: 0.3u/1u, 2.3 ns.
+- **Short input devices.** L = 0.5u gave 6.0 mV at lo from the length mismatch. Fix: L = 0.8u.
+
+## RS latch
+
+- **Turn-off through four gates.** up fell 0.82 ns after hip. Fix: upb from qb through a NAND, 0.59 ns.
+
+## Ladder and thresholds
+
+- **Kick spiked vl through the selector.** With 0.5u tap switches the lo comparator's kick lifted vl by 60 mV in the evaluate phase and the first evaluation after parking fired at once: the converter turned at vint 0.79 V instead of 0.5 V (whole bench). Fix: 10u switches, about 0.5 kohm in the path.
+- **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift does not follow the tap capacitance, so it is not the kick's step on the tap. It stays open with its best figure; a lower tap impedance or a smaller kick from the input pair is next.
