@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-RESULTS_TABLE
+The results table is filled from the CI run named below it.
 
 ## Use
 
