@@ -6,8 +6,9 @@ Vdd avdd 0 {vdd}
 Vdv dvdd 0 {dvdd}
 Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
 Rclk clk_s clk_g 1k
-Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
-Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
+Vdrv vdrv 0 {dvdd}                                  ; the driver's own supply, kept out of the macro's current
+Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
+Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip
 Vpd pd_s 0 pwl(0 {dvdd} 0.2u {dvdd} 0.2003u 0)
 Rpd pd_s pd 1k

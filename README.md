@@ -18,7 +18,32 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The results table is filled from the CI run named below it.
+All figures are from the schematic (no block is drawn yet), from the CI run of commit fdf95c8 on 2026-12-23 (`signoff run signoff/masvif.toml`, its `spec/table.md`), except the two marked, which come from single-bench runs of the next commit after the bench was corrected (`signoff sim signoff/masvif.toml BENCH --corner C`). Worst case over the corners the row names.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.708 MHz | slow | met |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 45 to 49 | tt | met |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 25 to 27 | tt | met, no margin at 25 |
+| wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 3 | tt, slow | met |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.0015 % | tt | met (stretch met) |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0050 % | tt | met (stretch met) |
+| wake to 1 % of settled current | <= 2 us | 0.57 us | slow | met (stretch 1.2 us met) |
+| power-down current, clock running (single-bench run) | <= 1 uA | 0.234 uA (avdd 0.019, dvdd 0.214) | fast | met |
+| active power at 1.5 V (single-bench run) | <= 450 uW | 273 uW (avdd 261, dvdd 12) | tt | met |
+| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.90 mV | tt | met |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.97 mV | tt | met |
+| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 81.1 deg | fast | met |
+| bias start-up, after release and after a 1 us avdd ramp (ramp included) | <= 2 us | 1.31 us | slow | met |
+| latch inputs both active (project row, F3) | 0 cycles | 0 | all | met |
+| hi threshold shift in place (project row, F4) | within 2 mV | 0.98 mV | tt | met |
+| lo threshold shift in place (project row, F4) | within 2 mV | 4.63 mV | tt | open, in signoff/pending |
+| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.005 uA | fast | met |
+| vint held near 0.5 V with dvdd absent (project row, F8) | <= 20 mV | 0.24 mV | fast | met |
+| wake after dvdd comes up (project row, F8) | >= 1 period | 2 | slow | met |
+| model rows, logic and flow rows | | | | not built, in signoff/pending |
+
+With `make`, run once on the working tree that became commit 57c78bf (schematic, tt, reltol 1e-3, clock through 1 kohm), the mean periods were: 45.7 clocks (1.10 MHz) at 1.3 V, 32.3 clocks (1.55 MHz) at 1.4 V, 25.8 clocks (1.94 MHz) at 1.5 V.
 
 ## Use
 

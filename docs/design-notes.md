@@ -11,6 +11,8 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 - **Figures lost between runs in a deck.** Vectors made after one `tran` are gone after the next, and `.meas` cannot take a parameter inside `.control`. Fix: values that cross runs are carried in `set` variables.
 - **Extra figures judged.** Intermediate `meas` results print as `name = number`. Fix: those lines go to `/dev/null` and only the figures are echoed.
 
+- **Power-down current read 2.51 uA at fast.** In the CI run of commit fdf95c8 the bench's own clock driver (two sg13g2_inv_1) sat on the macro's dvdd source, so its switching current was counted as the macro's. Fix: the driver has its own supply in the pd and power benches.
+
 ## Bias
 
 - **Start-up overshoot.** A strong start-up device (1u/0.5u) drove the branch to 42 uA and the settling was slow. Fix: a 0.3u/2u start-up device; the branch settles to 10 % in 0.22 us after release (0.43 us at slow).

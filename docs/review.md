@@ -14,5 +14,5 @@ The findings of the plan's design review (F1 to F12) and what shows each handled
 | F8 | dvdd absent | lsup_fs: a dvdd detector forces pd_h = 1; NMOS cross-coupling holds every shifter's state | seq bench: rows seq_current, seq_hold, seq_wake | handled where the seq rows pass |
 | F9 | Shifter at the ranges' crossing | Thin-oxide inputs under thick-oxide cascodes, weak latch PMOS | one-off lsup runs at ss, avdd 3.6 V, dvdd 1.08 V, -40 C: rise 0.76 ns, fall 1.44 ns | partly: the crossing run of the whole-circuit wake is not done |
 | F10 | Counter wraps or waits | 13-bit saturating count with time-out, in the control logic | logic bench | open: control logic not built |
-| F11 | CI time | Offset by a 12-step binary search (28 clocks a sample); wake, start-up, stability and linearity on block benches without the clock | CI time printed at the end of .ci/run | open: the 20 us periods run sets a CI time near 40 minutes |
+| F11 | CI time | Offset by a 12-step binary search (28 clocks a sample); wake, start-up, stability and linearity on block benches without the clock | CI time printed at the end of .ci/run | open: the 20 us periods run sets the CI time, 2446 s (41 minutes) in the CI run of commit fdf95c8 |
 | F12 | Turn overhead bends the transfer | Datasheet and model to give the transfer with its overhead term | model.code_inl_pct | open: model and datasheet not built |
