@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the CI run of commit fdf95c8 on 2026-12-23 (`signoff run signoff/masvif.toml`, its `spec/table.md`), except the two marked, which come from single-bench runs of the next commit after the bench was corrected (`signoff sim signoff/masvif.toml BENCH --corner C`). Worst case over the corners the row names.
+All figures are from the schematic (no block is drawn yet), from the CI run of commit fdf95c8 on 2026-12-23 (`signoff run signoff/masvif.toml`, its `spec/table.md`), except the two marked, which come from single-bench runs of the working tree that became commit c9d8b7d, after the bench was corrected (`signoff sim signoff/masvif.toml BENCH --corner C`). Worst case over the corners the row names.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

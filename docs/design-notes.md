@@ -6,7 +6,7 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 - **Steady current drifted over microseconds.** A 2u/2u hv NMOS with fixed gate and drain drifted 2 % over 7 us in a transient (one-off deck), and a copy of the bias current fell from 1.18 to 1.04 uA while nbias stayed put. Cause: the trapezoidal rule at reltol 1e-3. Fix: `method=gear` for every run (in `[spice]`); gear at reltol 1e-3 and 1e-4 both hold the current to the last digit.
 - **Power-down operating point did not converge.** The whole circuit with pd high gave NaN on every node after gmin and source stepping. Removing either vi or intcore made it converge, which points at the nodes between two off devices on the vg path. Fix: `rshunt=1e12` in `[spice]` (3 pA a node at 3.3 V, under 1 nA for the whole macro). A circuit-level fix (defined levels on those nodes in power-down) is still to be found.
-- **Timestep too small at the clk pin.** With the bench clock through 200 ohm into a bare gate, ngspice stopped at reltol 1e-3 naming node clk; with 1 kohm and an estimated 20 fF it still stopped in the periods run at tt and the whole run at fast. In one-off runs of the failing whole deck at fast, the same deck passed with a CMOS clock driver, without rshunt, with a 0.5 ns print step, or with `cshunt=1e-16`. The first CI run with the driver and `cshunt=1e-16` still stopped in whole at tt (1.698 us), pd at fast and seq at slow. The failing whole deck passed, in one-off runs, at reltol 5e-4, at reltol 1e-4, with abstol 1e-13, with `cshunt=1e-15` or with a 0.5 ns print step, and failed again with maxord 2. Fix, for now: the benches drive clk from two sg13g2_inv_1 on dvdd (the sensor chip's driver) into the estimated 20 fF net, and every run uses reltol 5e-4 with 0.1 fF a node (`cshunt`). The cause at the clk pin is not found yet.
+- **Timestep too small at the clk pin.** With the bench clock through 200 ohm into a bare gate, ngspice stopped at reltol 1e-3 naming node clk; with 1 kohm and an estimated 20 fF it still stopped in the periods run at tt and the whole run at fast. In one-off runs of the failing whole deck at fast, the same deck passed with a CMOS clock driver, without rshunt, with a 0.5 ns print step, or with `cshunt=1e-16`. The first CI run with the driver and `cshunt=1e-16` still stopped in whole at tt (1.698 us), pd at fast and seq at slow. The failing whole deck passed, in one-off runs, at reltol 5e-4, at reltol 1e-4, with abstol 1e-13, with `cshunt=1e-15` or with a 0.5 ns print step, and failed again with maxord 2. Fix, for now: the benches drive clk from two sg13g2_inv_1 at the dvdd level (the sensor chip's driver) into the estimated 20 fF net, and every run uses reltol 5e-4 with 0.1 fF a node (`cshunt`). The cause at the clk pin is not found yet.
 - **Whole-circuit runs are slow.** About 90 to 115 s of CPU a simulated microsecond (one-off decks). Most devices are in the 1.2 V standard cells of pulsegen (about 320 transistors of some 570). reltol 1e-4 was 2.3 times slower than 1e-3 and 5e-4 about 1.35 times; trtol 20 was faster but stopped with a timestep error. The periods bench simulates 20 us and sets the CI time.
 - **Figures lost between runs in a deck.** Vectors made after one `tran` are gone after the next, and `.meas` cannot take a parameter inside `.control`. Fix: values that cross runs are carried in `set` variables.
 - **Extra figures judged.** Intermediate `meas` results print as `name = number`. Fix: those lines go to `/dev/null` and only the figures are echoed.
