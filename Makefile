@@ -1,17 +1,40 @@
 # Masvif: `make` simulates the whole converter at typical; `make test` is CI.
 
 SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS ?= $(wildcard signoff/*.toml)
+NPROC := $(shell nproc)
 
-.PHONY: sim test unit signoff pending corner clean
+.PHONY: sim deps test unit signoff pending corner crossings clean
 
-sim:
-	python3 benches/convert.py
+sim: deps
+	$(PYTHON) benches/convert.py
 
-unit:
-	python3 -m pytest -q tests
+# the Python packages that the project imports, installed from PyPI when missing
+deps:
+	@$(PYTHON) -c "import numpy, gdstk, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy gdstk pytest || \
+	  { echo "make: NumPy, gdstk and pytest are needed and could not be installed" >&2; exit 1; }
 
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/ side by side; each prints its log, its exit status and its CPU time
 signoff:
-	$(SIGNOFF) run signoff/masvif.toml
+	@mkdir -p build/ci; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( /usr/bin/time -f "$$name: %U s user, %S s system, %e s elapsed" -o build/ci/$$name.time \
+	      $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; cat build/ci/$$name.log; \
+	  [ "$$(cat build/ci/$$name.rc)" = 0 ] || status=1; \
+	done; \
+	echo "--- CPU time of each configuration (signoff and every simulation it ran)"; \
+	cat build/ci/*.time; \
+	exit $$status
 
 pending:
 	@echo "--- signoff/pending: open items, printed on every run"
@@ -21,12 +44,16 @@ pending:
 corner:
 	$(SIGNOFF) sim signoff/masvif.toml $(BENCH) --corner $(or $(CORNER),tt)
 
+# the corner crossings, outside CI
+crossings:
+	$(SIGNOFF) run benches/crossings.toml
+
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
-	echo "elapsed $$(( $$(date +%s) - start )) s"; \
+	echo "elapsed $$(( $$(date +%s) - start )) s on $(NPROC) cores"; \
 	exit $$status
 
 clean:

@@ -1,5 +1,9 @@
 Masvif comparator thresholds in place: real ladder taps, clocked at 50 MHz
 * vint moves 0.2 mV a clock through each threshold; the shift is read against the tap's own voltage
+* Each comparator kicks vint up by about 5 mV while it evaluates and takes the charge back in
+* reset, so vint is read at the falling clock edge that starts the deciding evaluation: that is
+* the level of the undisturbed ramp at which the converter turns. The reading at the output edge,
+* kick included, is printed as well.
 
 Vdd avdd 0 {vdd}
 Vref vref_s 0 1.1
@@ -29,16 +33,34 @@ let half = v(avdd) / 2
 set vh0v = "$&vh0"
 set vl0v = "$&vl0"
 set halfv = "$&half"
+
+* HI THRESHOLD
 tran 0.2n 4u
 meas tran t_hi when v(hip)=$halfv rise=1 td=100n > /dev/null
 meas tran v_hi find v(vint) at=$&t_hi > /dev/null
-let vth_hi_mv = (v_hi - $vh0v) * 1000
+let t_dec = 5e-9 + floor((t_hi - 5.4e-9) / 20e-9) * 20e-9
+meas tran v_hi_r find v(vint) at=$&t_dec > /dev/null
+meas tran vh_r find v(vh) at=$&t_dec > /dev/null
+let vth_hi_mv = (v_hi_r - $vh0v) * 1000
+let vth_hi_kick_mv = (v_hi - $vh0v) * 1000
+let vh_ripple_mv = (vh_r - $vh0v) * 1000
 echo "vth_hi_mv = $&vth_hi_mv"
+echo "vth_hi_kick_mv = $&vth_hi_kick_mv"
+echo "vh_ripple_mv = $&vh_ripple_mv"
+
+* LO THRESHOLD
 alter Vramp pwl = [ 0 0.50 4u 0.46 ]
 tran 0.2n 4u
 meas tran t_lo when v(lop)=$halfv rise=1 td=100n > /dev/null
 meas tran v_lo find v(vint) at=$&t_lo > /dev/null
-let vth_lo_mv = (v_lo - $vl0v) * 1000
+let t_dec = 5e-9 + floor((t_lo - 5.4e-9) / 20e-9) * 20e-9
+meas tran v_lo_r find v(vint) at=$&t_dec > /dev/null
+meas tran vl_r find v(vl) at=$&t_dec > /dev/null
+let vth_lo_mv = (v_lo_r - $vl0v) * 1000
+let vth_lo_kick_mv = (v_lo - $vl0v) * 1000
+let vl_ripple_mv = (vl_r - $vl0v) * 1000
 echo "vth_lo_mv = $&vth_lo_mv"
+echo "vth_lo_kick_mv = $&vth_lo_kick_mv"
+echo "vl_ripple_mv = $&vl_ripple_mv"
 .endc
 .end

@@ -14,7 +14,7 @@ XRg t0 vss vss rppd w=1u l=39.54u b=9
 * DECOUPLING
 * ahead of the selector, so a tap step only recharges the small vl node
 * 2 pF a tap; 5 pF on the dither taps did not lower the in-place threshold shift (see design notes)
-XCh vh vss cap_cmim w=36.5u l=36.5u
+XCh vh vss cap_cmim w=57.5u l=57.5u                     ; 5 pF, as vint: the kick is then common mode
 XC0 t0 vss cap_cmim w=36.5u l=36.5u
 XC1 t1 vss cap_cmim w=36.5u l=36.5u
 XC2 t2 vss cap_cmim w=36.5u l=36.5u

@@ -1,0 +1,85 @@
+"""Output periods 3 to 10 after wake at 1.3 V and 1.5 V: two ngspice runs side by side."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CLOCK = 20e-9
+RELEASE = 0.1e-6
+
+# each run stops soon after the pulse that ends period 10 (pulse 11)
+INPUTS = {"13": (1.3, 11.5e-6), "15": (1.5, 7.0e-6)}
+
+DECK = """Masvif output periods after wake, vin {vin} V
+.include {header}
+.include {netlist}
+.include {root}/cells/masvif.spice
+
+Vdd avdd 0 {{vdd}}
+Vdv dvdd 0 {{dvdd}}
+Vclk clk_s 0 pulse(0 {{dvdd}} 5n 0.3n 0.3n 9.7n 20n)
+Rclk clk_s clk_g 1k
+Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
+Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
+Cclk clk 0 20f                                      ; estimated clock net from the sensor chip
+Vpd pd_s 0 pwl(0 {{dvdd}} {release} {{dvdd}} {release_end} 0)
+Rpd pd_s pd 1k
+Cpdn pd 0 10f                                       ; estimated pd net
+Vref vref_s 0 1.1
+Rref vref_s vref 100
+Vin vin_s 0 {vin}
+Rin vin_s vin 10k
+
+Xdut vin vref clk pd pulse avdd dvdd 0 masvif
+Cpulse pulse 0 10f                                  ; estimated load of the counter input
+
+.control
+set num_threads=1
+tran 1n {stop}
+wrdata periods{name}.dat v(pulse)
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    runs = {}
+    for name, (vin, stop) in INPUTS.items():
+        deck = folder / f"periods{name}.sp"
+        deck.write_text(DECK.format(vin=vin, stop=stop, name=name, root=ROOT, release=RELEASE,
+                                    release_end=RELEASE + 0.3e-9, header=os.environ["SIGNOFF_HEADER"],
+                                    netlist=os.environ["SIGNOFF_NETLIST"]))
+        log = open(folder / f"periods{name}.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in runs.items():
+        if process.wait() != 0:
+            failed.append(name)
+        log.close()
+    if failed:
+        print(f"periods: ngspice failed for {', '.join(failed)}, see periods{failed[0]}.log", file=sys.stderr)
+        return 1
+
+    try:
+        for name in INPUTS:
+            time, (pulse,) = measure.read_table(folder / f"periods{name}.dat", 1)
+            edges = measure.crossings(time, pulse, 0.5 * pulse.max()) if pulse.max() > 0.1 else []
+            shortest, longest = measure.period_range(edges, CLOCK, 3, 10)
+            measure.emit(f"n{name}_clk", shortest)
+            measure.emit(f"n{name}_clk", longest)
+            print(f"periods{name} = {' '.join(str(n) for n in measure.whole_clocks(edges, CLOCK))}", file=sys.stderr)
+    except measure.MeasureError as error:
+        print(f"periods: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
