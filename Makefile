@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 
-.PHONY: sim test unit signoff pending corner clean
+.PHONY: sim test unit signoff pending corner model clean
 
 sim:
 	python3 benches/convert.py
@@ -16,6 +16,10 @@ signoff:
 pending:
 	@echo "--- signoff/pending: open items, printed on every run"
 	@cat signoff/pending
+
+# turn-map figures of the chosen design constants
+model:
+	python3 -m model.choose
 
 # one bench at one corner while designing, e.g. make corner BENCH=wake CORNER=slow
 corner:

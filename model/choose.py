@@ -1,8 +1,4 @@
-"""Choice of the mirror ratios, dead time and dither on the clocked-turn map.
-
-python3 -m model.choose            figures of the chosen design
-python3 -m model.choose --all      figures of every candidate tried
-"""
+"""Choice of the mirror ratios, dead time and dither on the clocked-turn map."""
 
 import sys
 from dataclasses import dataclass, replace
@@ -18,7 +14,7 @@ PHASES = 16                                                # release phases, eve
 WINDOW = (25, 50)                                          # whole clocks at tt
 SPAN_MIN = 0.5                                             # MHz at every corner
 SAMPLES = 30                                               # fixed-seed mismatch samples
-SEED = 20261224
+SEED = 1
 
 # BLOCK FIGURES
 # Schematic, landed cells (I_u = 9/8 I_R, I_d = 10/7 I_R, D = 2), one run per corner:
@@ -68,9 +64,9 @@ CORNERS = {
     "tt": Corner(5.6165, 11.230, 7.1332, 14.259, 2.3286, 0.5913, 2.0462, 0.7080,
                  5.0788, 5.1020, 0.981, 4.625, 3.97, 4.90),
     "slow": Corner(5.1560, 10.311, 6.5462, 13.082, 2.4936, 0.6629, 2.0499, 0.7956,
-                   5.5887, 5.6151, 0.0, 0.0, 3.61, 4.28),
+                   5.5887, 5.6151, 0.861, 3.096, 3.61, 4.28),
     "fast": Corner(6.1714, 12.336, 7.8394, 15.667, 2.3119, 0.5389, 2.0437, 0.6484,
-                   4.5686, 4.5700, 0.0, 0.0, 4.43, 5.67),
+                   4.5686, 4.5700, 1.247, 6.301, 4.43, 5.67),
 }
 
 
@@ -159,7 +155,7 @@ def early_window(candidate, count=PHASES):
             "n15": (int(periods[:, 1].min()), int(periods[:, 1].max()))}
 
 
-def span(candidate, corner="slow", count=PHASES):
+def span(candidate, corner="slow", count=64):
     """(b) f(1.5 V) - f(1.3 V) from one period each started at 0.5 V, worst phase, MHz."""
     vin = np.array([1.3, 1.5])
     result = turns(candidate.design(CORNERS[corner], vin[None, :]), phases(count)[:, None], periods=3)
@@ -193,6 +189,7 @@ def steps(candidate, corner, count=PHASES, scale=1.0):
     return {"min_step": int(step.min()),
             "flat": float(np.mean(np.sum(step < 1, axis=1))),
             "rms": float(np.sqrt(np.mean(residue ** 2))),
+            "neighbour_rms": float(np.sqrt(np.mean(np.diff(residue, axis=1) ** 2))),
             "end_step": float(np.mean(ideal[:, -2] - ideal[:, -1]))}
 
 
@@ -232,6 +229,24 @@ def vi_offset_room(candidate, count=PHASES):
     return (float(offsets[low]), float(offsets[high]))
 
 
+def stress(candidate, count=PHASES):
+    """Fraction of corner, current-scale and slope-ratio cases whose count is monotonic.
+
+    Each case scales both currents (0.95 to 1.05) and the down current alone (-1.5 to +1.5 %),
+    as a calibration error or the mirrors' mismatch would, over the release phases.
+    """
+    good = total = 0
+    for corner in CORNERS:
+        for scale in (0.95, 0.97, 0.99, 1.0, 1.01, 1.03, 1.05):
+            for error in (-0.015, -0.01, -0.005, 0.0, 0.005, 0.01, 0.015):
+                design = candidate.design(CORNERS[corner], INPUTS[None, :], down_error=error)
+                design = replace(design, I_u=design.I_u * scale, I_d=design.I_d * scale)
+                code = turns(design, phases(count)[:, None]).count()
+                good += int(np.min(code[:, :-1] - code[:, 1:]) >= 1)
+                total += 1
+    return good / total
+
+
 def ends_early(candidate):
     """Both end taps among the down ramps of periods 3 to 10."""
     early = {candidate.dither[k % len(candidate.dither)] for k in range(2, 10)}
@@ -240,9 +255,10 @@ def ends_early(candidate):
 
 def figures(candidate, count=PHASES):
     result = {"window": window(candidate, count), "early": early_window(candidate, count),
-              "span": span(candidate, "slow", count),
+              "span": span(candidate, "slow"),
               "vi5": mismatch(candidate, 5.0), "vi13": mismatch(candidate, 13.0),
-              "room": vi_offset_room(candidate, count), "ends": ends_early(candidate)}
+              "room": vi_offset_room(candidate, count), "ends": ends_early(candidate),
+              "stress": stress(candidate, count)}
     for corner in CORNERS:
         result[corner] = steps(candidate, corner, count)
     return result
@@ -254,11 +270,55 @@ def meets(result):
 
 
 # CANDIDATES
+# Every candidate tried, in order, with the idea behind it; doc/turn-map.md tabulates them.
 
-LANDED = Candidate("landed", (9, 8), (10, 7), 2, 4, 12.0, (0, 2, 1, 3), "first cut")
+def lfsr_dither(start, bits):
+    return lfsr7(start, bits)
 
-CANDIDATES = [LANDED]
-CHOSEN = LANDED
+
+CANDIDATES = [
+    Candidate("landed", (9, 8), (10, 7), 2, 4, 12.0, bit_reversed(4),
+              "first cut: four taps, bit-reversed 2-bit count"),
+    Candidate("review-16", (9, 8), (10, 7), 2, 16, 8.0, lfsr_dither(0, (0, 1, 2, 3)),
+              "landed ratios, 16 levels over 120 mV, LFSR bits 0-3 from reset"),
+    Candidate("review-16-D3", (8, 8), (10, 7), 3, 16, 8.0, lfsr_dither(0, (0, 1, 2, 3)),
+              "as review-16, less up gain and D = 3 to centre the window"),
+    Candidate("r1.27-small", (9, 8), (10, 7), 2, 16, 3.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "landed ratios, small dither (45 mV)"),
+    Candidate("r1.0-none", (13, 8), (18, 11), 5, 1, 0.0, (0,),
+              "slopes 0.7 % apart, no dither: the drift alone"),
+    Candidate("r0.97", (11, 8), (8, 6), 3, 16, 3.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "down slope 3 % below the up slope, 45 mV dither"),
+    Candidate("r0.985-90", (13, 8), (16, 10), 5, 16, 6.0, lfsr_dither(12, (6, 4, 2, 0)),
+              "down slope 1.5 % below, 90 mV dither"),
+    Candidate("r1.007-D5", (13, 8), (18, 11), 5, 16, 3.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "slopes 0.7 % apart, 45 mV dither, D = 5"),
+    Candidate("r1.007-D4", (11, 8), (18, 13), 4, 16, 3.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "as r1.007-D5 with 2 clocks less of overhead and longer ramps"),
+    Candidate("r1.007-32", (11, 8), (18, 13), 4, 32, 1.5, lfsr_dither(80, (1, 3, 5, 0, 2)),
+              "as r1.007-D4, 32 levels 1.5 mV apart"),
+    Candidate("r1.007-vdc", (11, 8), (18, 13), 4, 16, 3.0, bit_reversed(16),
+              "as r1.007-D4, a bit-reversed 4-bit count (repeats every 16)"),
+    Candidate("r1.007-adj", (11, 8), (18, 13), 4, 16, 3.0, lfsr_dither(40, (0, 1, 2, 3)),
+              "as r1.007-D4, four adjacent LFSR bits"),
+    Candidate("r0.992-D3", (11, 8), (15, 11), 3, 16, 3.0, lfsr_dither(0, (2, 3, 4, 5)),
+              "the grid's best at 8 phases (python3 -m model.choose --sweep)"),
+    Candidate("r1.007-D5-32", (13, 8), (18, 11), 5, 32, 1.5, lfsr_dither(80, (1, 3, 5, 0, 2)),
+              "as r1.007-D5, 32 levels 1.5 mV apart"),
+    Candidate("r1.007-D5-2mV", (13, 8), (18, 11), 5, 16, 2.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "as r1.007-D5, 30 mV dither"),
+    Candidate("r1.007-D5-4mV", (13, 8), (18, 11), 5, 16, 4.0, lfsr_dither(80, (1, 3, 5, 0)),
+              "as r1.007-D5, 60 mV dither"),
+    Candidate("chosen", (13, 8), (18, 11), 5, 16, 3.0, lfsr_dither(0, (2, 3, 4, 5)),
+              "as r1.007-D5, LFSR from its all-zero reset, code = state bits 2 to 5"),
+]
+CHOSEN = CANDIDATES[-1]
+
+
+def room(limits):
+    if np.isnan(limits[0]):
+        return "window missed"
+    return f"{limits[0]:g} to {limits[1]:g}"
 
 
 def row(candidate, result):
@@ -269,19 +329,85 @@ def row(candidate, result):
              f"{w['n13'][0]}-{w['n13'][1]}", f"{w['n15'][0]}-{w['n15'][1]}", f"{result['span']:.3f}"]
     cells += [f"{result[c]['min_step']} / {result[c]['rms']:.1f}" for c in CORNERS]
     cells += [f"{result['vi5']:.2f}", f"{result['vi13']:.2f}",
-              f"{result['room'][0]:g} to {result['room'][1]:g}", "yes" if result["ends"] else "no"]
+              room(result["room"]), "yes" if result["ends"] else "no",
+              f"{result['stress']:.2f}", "yes" if meets(result) else "no"]
     return "| " + " | ".join(cells) + " |"
 
 
 HEADER = ("| candidate | up | down | r | D | dither (levels x mV) | (a) 1.3 V | (a) 1.5 V | (b) span slow MHz "
-          "| (c) tt step / rms | (c) slow | (c) fast | (d) 5 mV | (d) 13 mV | vi offset room mV | ends in 3-10 |")
+          "| (c) tt step / rms | (c) slow | (c) fast | (d) 5 mV | (d) 13 mV | vi offset room mV | ends in 3-10 "
+          "| stress | locked rows |")
+
+
+def detail(candidate):
+    """The chosen design's figures, corner by corner."""
+    result = figures(candidate)
+    print(HEADER)
+    print("|" + "---|" * (HEADER.count("|") - 1))
+    print(row(candidate, result))
+    print()
+    early = early_window(candidate, 64)
+    print(f"periods 3 to 10 at tt, 64 phases: 1.3 V {early['n13'][0]}-{early['n13'][1]}, "
+          f"1.5 V {early['n15'][0]}-{early['n15'][1]} clocks")
+    print(f"vi offset that keeps every period inside 25 to 50: {room(result['room'])} mV")
+    print("span at the worst of 64 phases: " + ", ".join(f"{corner} {span(candidate, corner):.3f} MHz" for corner in CORNERS))
+    print()
+    print("| corner | min step, 16 phases | min step, 64 phases | flat or backward steps a sweep | residue rms "
+          "| neighbour residue rms | smooth step at 1.5 V | vint range V |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        coarse = result[corner]
+        fine = steps(candidate, corner, 64)
+        ends = turns(candidate.design(CORNERS[corner], INPUTS[None, :]), phases(16)[:, None])
+        low, high = float(ends.v_bottom.min()), float(ends.v_top.max())
+        print(f"| {corner} | {coarse['min_step']} | {fine['min_step']} | {fine['flat']:.2f} | {fine['rms']:.1f} "
+              f"| {fine['neighbour_rms']:.1f} | {fine['end_step']:.1f} | {low:.3f} to {high:.3f} |")
+    print()
+    levels = taps(candidate.levels, candidate.step_mv)
+    print("taps, code 0 first (V): " + " ".join(f"{v:.4f}" for v in levels))
+    print("codes of down ramps 1 to 12 after wake: " + " ".join(str(c) for c in candidate.dither[:12]))
+
+
+def sweep():
+    """Mirror ratios, D and dither range on a grid; how many meet the locked rows, by slope ratio."""
+    bands = {"r < 0.9": (0, 0.9), "0.9 to 1.1": (0.9, 1.1), "r > 1.1": (1.1, 9)}
+    tally = {name: [0, 0, 0, None] for name in bands}
+    for up in range(9, 16):
+        for inputs in (6, 7, 8, 10, 11):
+            for down in range(inputs, 2 * inputs + 1):
+                ratio = (down / inputs) / (up / 8)
+                if not 0.6 < ratio < 1.8 or abs(ratio - 1) < 0.003:
+                    continue
+                band = next(name for name, (low, high) in bands.items() if low <= ratio < high)
+                for D in (2, 3, 4, 5, 6):
+                    for span_mv in (0, 45, 90, 120):
+                        candidate = Candidate("sweep", (up, 8), (down, inputs), D, 16 if span_mv else 1,
+                                              span_mv / 15, lfsr_dither(0, (2, 3, 4, 5)) if span_mv else (0,))
+                        tally[band][0] += 1
+                        w = window(candidate, 8)
+                        if w["n13"][1] > WINDOW[1] or w["n15"][0] < WINDOW[0] or span(candidate) < SPAN_MIN:
+                            continue
+                        tally[band][1] += 1
+                        worst = min(steps(candidate, corner, 8)["min_step"] for corner in CORNERS)
+                        tally[band][2] += worst >= 1
+                        if tally[band][3] is None or worst > tally[band][3][0]:
+                            tally[band][3] = (worst, candidate.up, candidate.down, D, span_mv)
+    print("| slope ratio r | designs | inside the window, span met | also monotonic at 8 phases | best (min step, up, down, D, dither mV) |")
+    print("|---|---|---|---|---|")
+    for name, (total, inside, monotonic, best) in tally.items():
+        print(f"| {name} | {total} | {inside} | {monotonic} | {best} |")
 
 
 def main(argv):
-    chosen = CANDIDATES if "--all" in argv else [CHOSEN]
+    if "--sweep" in argv:
+        sweep()
+        return
+    if "--all" not in argv:
+        detail(CHOSEN)
+        return
     print(HEADER)
     print("|" + "---|" * (HEADER.count("|") - 1))
-    for candidate in chosen:
+    for candidate in CANDIDATES:
         print(row(candidate, figures(candidate)))
 
 

@@ -54,6 +54,8 @@ Two commands set everything up:
 
 While designing, `make corner BENCH=wake CORNER=slow` runs one bench at one corner.
 
+`make model` prints the clocked-turn map's figures of the chosen mirror ratios, dead time and dither (`python3 -m model.choose`; `--all` gives every candidate tried, `--sweep` the grid). doc/turn-map.md describes the map, its inputs and the choice. The cells do not carry those constants yet.
+
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification from the benches here; only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list). It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
 
 ## Ports
@@ -74,6 +76,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | cells/ | one hand-written subcircuit a block; masvif.spice only wires them |
 | benches/ | one ngspice deck a row, the measurement code (measure.py, post.py) and the `make` driver |
 | signoff/ | masvif.toml, the locked limits, the pending list |
-| tests/ | tests of the measurement code; cases/ holds their inputs, faults/ the planted faults |
+| model/ | the clocked-turn map, the choice of the design constants, the C_eff deck |
+| tests/ | tests of the measurement code and the model; cases/ holds their inputs, faults/ the planted faults |
 | docs/ | design notes (failures, cause and fix), the review table |
 | doc/ | the second design review's cases |

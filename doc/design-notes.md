@@ -37,3 +37,11 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 - **Kick spiked vl through the selector.** With 0.5u tap switches the lo comparator's kick lifted vl by 60 mV in the evaluate phase and the first evaluation after parking fired at once: the converter turned at vint 0.79 V instead of 0.5 V (whole bench). Fix: 10u switches, about 0.5 kohm in the path.
 - **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift does not follow the tap capacitance, so it is not the kick's step on the tap. It stays open with its best figure; a lower tap impedance or a smaller kick from the input pair is next.
+
+## Turn map and design constants
+
+- **Held current read 40 % low in the C_eff deck.** The first read gave 6.66 uA of up current at tt against 11.23 uA in the lin bench. The cause was averaging the raw samples: ngspice crowds its time steps around the comparator's kick spikes, so the spikes outweighed the rest. Fix: interpolate on a uniform grid and average over whole clocks (11.24 uA).
+- **The landed constants are not monotonic on the map.** The four periodic taps leave a smallest step of -2, -2 and -3 counts at tt, slow and fast (16 phases). The residue is 12 to 17 counts rms, because a four-period dither does not decorrelate the turns. Fix: slopes 0.7 % apart (13/8 and 18/11) and a 16-level LFSR dither.
+- **A 16-level dither over 120 mV misses the period window.** With the landed ratios, periods at tt run from 40 to 52 clocks at 1.3 V and from 23 to 29 at 1.5 V, because the dither moves each period's window by up to 12 %. Fix: 45 mV, the smallest that keeps the map's stress figure near its best.
+- **The XNOR LFSR from all-zero missed the low tap in periods 3 to 10.** With code bits 0 to 3 of the state, code 0 appears only on the first down ramp after wake. Fix: code bits 2 to 5, which stay zero for the first three ramps, so codes 0 and 15 both fall in periods 3 to 10.
+- **Equal slopes lock whatever the dither.** At r = 1 the top wait maps onto itself each period, so the count follows the wake ramp alone in steps of 128. Fix: r = 144/143, which lets the wait drift by about a tenth of a clock a period.
