@@ -149,7 +149,7 @@ def window(candidate, count=PHASES):
 def early_window(candidate, count=PHASES):
     """Shortest and longest of periods 3 to 10 at tt, as the periods bench reads them."""
     vin = np.array([1.3, 1.5])
-    result = turns(candidate.design(CORNERS["tt"], vin[None, :]), phases(count)[:, None], periods=11)
+    result = turns(candidate.design(CORNERS["tt"], vin[None, :]), phases(count)[:, None], top_turns=11)
     periods = result.periods()[..., 2:10]
     return {"n13": (int(periods[:, 0].min()), int(periods[:, 0].max())),
             "n15": (int(periods[:, 1].min()), int(periods[:, 1].max()))}
@@ -158,7 +158,7 @@ def early_window(candidate, count=PHASES):
 def span(candidate, corner="slow", count=64):
     """(b) f(1.5 V) - f(1.3 V) from one period each started at 0.5 V, worst phase, MHz."""
     vin = np.array([1.3, 1.5])
-    result = turns(candidate.design(CORNERS[corner], vin[None, :]), phases(count)[:, None], periods=3)
+    result = turns(candidate.design(CORNERS[corner], vin[None, :]), phases(count)[:, None], top_turns=3)
     frequency = 1e-6 / (result.span_period * CLOCK)
     return float(np.min(frequency[:, 1] - frequency[:, 0]))
 

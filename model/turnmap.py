@@ -92,7 +92,7 @@ def edge_after(time, period):
     return (np.floor(time / period) + 1) * period
 
 
-def turns(design, phase=0.0, periods=FIRST_COUNTED + COUNTED):
+def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
     """Run the map from the wake through the given number of top turns.
 
     phase: release instant after a sampling edge, in clocks (0 <= phase < 1), a number or an
@@ -101,7 +101,7 @@ def turns(design, phase=0.0, periods=FIRST_COUNTED + COUNTED):
     phase = np.asarray(phase, float)
     if np.any(phase < 0) or np.any(phase >= 1):
         raise ValueError("phase must lie in [0, 1) clocks")
-    if periods < 2:
+    if top_turns < 2:
         raise ValueError("at least two top turns are needed")
 
     T = design.T_clk
@@ -118,14 +118,14 @@ def turns(design, phase=0.0, periods=FIRST_COUNTED + COUNTED):
     top, bottom, v_top, v_bottom, rising = [], [], [], [], []
     rising.append(start + (SPAN_LEVEL - v) / s_u)
 
-    for turn in range(periods):
+    for turn in range(top_turns):
         # TOP TURN
         cross = start + (vh - v) / s_u
         edge = edge_after(np.maximum(cross, start), T)
         v = v + s_u * (edge + design.t_L - start)
         top.append(edge)
         v_top.append(v)
-        if turn == periods - 1:
+        if turn == top_turns - 1:
             break
 
         # BOTTOM TURN

@@ -31,7 +31,7 @@ def test_up_and_down_ramps_take_their_own_currents():
     # 1 pF, 0.5 V: 100 ns up at 5 uA, 25 ns down at 20 uA; a swap or a factor of 2 moves both
     T = 1e-12
     d = design(I_u=5e-6, I_d=20e-6, C_eff=1e-12, T_clk=T, D=1)
-    result = turns(d, phase=0.0, periods=6)
+    result = turns(d, phase=0.0, top_turns=6)
     down = (result.bottom[2] - result.top[2]) * T
     up = (result.top[3] - result.bottom[2]) * T
     assert down == pytest.approx(25e-9, abs=8 * T)
@@ -42,7 +42,7 @@ def test_overshoot_follows_the_wait_and_latency():
     # up slope 2 mV/ns; the 1.0 V crossing at 250 ns is an edge, so the wait is 0 and the
     # top sits 2 ns of latency above vh
     d = design(I_u=10e-6, C_eff=C, t_L=2e-9, T_clk=10e-9, D=1)
-    result = turns(d, phase=0.0, periods=2)
+    result = turns(d, phase=0.0, top_turns=2)
     assert result.top[0] == 26
     assert result.v_top[0] == pytest.approx(1.0 + 2e-3 * (10 + 2), abs=1e-6)
 
@@ -71,14 +71,14 @@ def test_count_spans_periods_three_to_sixty_six():
 def test_span_period_is_a_whole_period_from_the_wake():
     T = 1e-12
     d = design(I_u=10e-6, I_d=20e-6, T_clk=T, D=1)
-    result = turns(d, phase=0.0, periods=3)
+    result = turns(d, phase=0.0, top_turns=3)
     expected = C * DV * (1 / 10e-6 + 1 / 20e-6) + 2 * T
     assert result.span_period * T == pytest.approx(expected, abs=4 * T)
 
 
 def test_dither_code_sets_each_bottom_turn():
     d = design(I_u=10e-6, I_d=10e-6, vl_taps=(0.4, 0.6), dither=(1, 0, 0), T_clk=1e-12, D=1)
-    result = turns(d, phase=0.0, periods=5)
+    result = turns(d, phase=0.0, top_turns=5)
     assert result.v_bottom[:4] == pytest.approx([0.6, 0.4, 0.4, 0.6], abs=1e-3)
 
 

@@ -128,7 +128,7 @@ The cost: I_u + I_d at 1.5 V and tt is 32.5 uA against 25.5 uA landed (about +23
 Every period is a whole number of clocks. The count equals the smooth ramp terms plus the turn waits w (0 <= w < T), weighted (1 + 1/r) at the top turns and (1 + r) at the bottom turns. With waits spread evenly and independently, the residue over 64 periods is T sqrt(64/12 ((1 + 1/r)^2 + (1 + r)^2)): 6.5 counts rms at r = 1 and 6.7 at r = 1.27. The step of the count between 5 mV inputs is smallest at 1.5 V and fast, where it is 10 to 13 counts.
 
 - r = 1 exactly locks everywhere. The top wait then maps onto itself each period, whatever the tap, so every period repeats the wake ramp's wait. The count becomes 128 (D + N0) plus a term that hardly moves with vin, where N0 is the wake ramp's length in clocks. The dither cannot unlock it.
-- r = 1 + e lets the top wait drift by about e m a period, with m the bottom turn's clock count. At e = 0.7 % that is 0.07 to 0.14 clock a period, 5 to 9 clocks over a conversion, which breaks the lock with a small dither. Neighbouring inputs' orbits stay alike for longer, so their residues are partly correlated: the neighbour residue is 4.2 to 6.5 counts rms against 7 for independent ones. Slope ratios far from 1 behave as independent waits and were never monotonic in the grid.
+- r = 1 + e lets the top wait drift by about e m a period, with m the bottom turn's clock count. At e = 0.7 % that is 0.05 to 0.11 clock a period (m is 8 to 16 clocks at tt), 3.5 to 7 clocks over a conversion, which breaks the lock with a small dither. Neighbouring inputs' orbits stay alike for longer, so their residues are partly correlated: the neighbour residue is 4.2 to 6.5 counts rms against 7 for independent ones. Slope ratios far from 1 behave as independent waits and were never monotonic in the grid.
 - The chosen design's smallest smooth step is 10.2 counts (fast, 1.5 V) against a neighbour residue of 4.2 counts rms, a ratio of 2.4. The design review asks for about 3 for margin.
 - The row holds at the calibrated corners: 4, 10 and 4 counts at 16 phases, and 4, 6 and 2 at 64 phases. But it holds by chance. Moving the calibration by a few percent leaves 12 % of the stress cases with a flat or backward step somewhere.
 
