@@ -33,14 +33,13 @@ osdi {osdi}/mosvar.osdi
 def header(corner):
     process, res, cap, vdd, dvdd, temp = CORNERS[corner]
     lib = MODELS / "models"
-    hbt = "typ" if res == "typ" else res
     return "\n".join([
         f"* vint capacitance at {corner}",
         f".lib {lib}/cornerMOSlv.lib mos_{process}",
         f".lib {lib}/cornerMOShv.lib mos_{process}",
         f".lib {lib}/cornerRES.lib res_{res}",
         f".lib {lib}/cornerCAP.lib cap_{cap}",
-        f".lib {lib}/cornerHBT.lib hbt_{hbt}",
+        f".lib {lib}/cornerHBT.lib hbt_{res}",
         f".lib {lib}/cornerDIO.lib dio_{process}",
         f".temp {temp}",
         f".param vdd={vdd}",
