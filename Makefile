@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS ?= $(wildcard signoff/*.toml)
 NPROC := $(shell nproc)
 
-.PHONY: sim deps test unit signoff pending corner crossings clean
+.PHONY: sim deps test unit signoff pending corner crossings model clean
 
 sim: deps
 	$(PYTHON) benches/convert.py
@@ -39,6 +39,10 @@ signoff:
 pending:
 	@echo "--- signoff/pending: open items, printed on every run"
 	@cat signoff/pending
+
+# turn-map figures of the chosen design constants
+model: deps
+	$(PYTHON) -m model.choose
 
 # one bench at one corner while designing, e.g. make corner BENCH=wake CORNER=slow
 corner:
