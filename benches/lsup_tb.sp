@@ -2,8 +2,7 @@ Level shifters: the clock shifter at 50 MHz, and the pd shifter with dvdd absent
 
 Vdd avdd 0 {vdd}
 Vdv dvdd 0 {dvdd}
-Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
-Rclk clk_s clk_g 1k
+Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
 Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; driven as in the macro, by a standard cell
 Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
 

@@ -4,8 +4,7 @@ Masvif power-down current with the clock running
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
 Vdv dvdd 0 {dvdd}
-Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
-Rclk clk_s clk_g 1k
+Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
 Vdrv vdrv 0 {dvdd}                                  ; the driver's own supply, kept out of the macro's current
 Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
 Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 
 CLOCK = 20e-9
@@ -133,8 +134,30 @@ def seq(folder):
     measure.emit("periods", max(len(edges) - 1, 0))
 
 
+def taps(folder):
+    from model.choose import CHOSEN
+
+    time, (direction, *bits) = measure.read_table(folder / "taps.dat", 5)
+    half = 0.5 * np.max(direction)
+    if half < 1.0:
+        raise measure.MeasureError("dir_h never reaches the avdd level")
+    bottoms = measure.crossings(time, direction, half, rising=False)
+    if len(bottoms) < 20:
+        raise measure.MeasureError(f"{len(bottoms)} bottom turns, 20 needed")
+
+    # the code in use during each down ramp, read 1 ns before the ramp ends
+    codes = [sum(int(np.interp(t - 1e-9, time, bit) > half) << k for k, bit in enumerate(bits)) for t in bottoms]
+    expected = CHOSEN.dither[:len(codes)]
+    errors = sum(code != want for code, want in zip(codes, expected))
+    print("taps: codes  " + " ".join(str(c) for c in codes), file=sys.stderr)
+    print("taps: design " + " ".join(str(c) for c in expected), file=sys.stderr)
+    measure.emit("errors", errors)
+    measure.emit("turns", len(codes))
+    measure.emit("levels_seen", len(set(codes)))
+
+
 BENCHES = {"span": span, "seq": seq, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "periods": periods,
-           "power": power}
+           "power": power, "taps": taps}
 
 
 def main():

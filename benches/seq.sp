@@ -5,8 +5,7 @@ Masvif supply sequence: dvdd absent with avdd up, then ramped, then a normal wak
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 pwl(0 0 1u {vdd})
 Vdv dvdd 0 pwl(0 0 4u 0 4.5u {dvdd})
-Vclk clk_s 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
-Rclk clk_s clk_g 1k
+Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
 Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
 Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip

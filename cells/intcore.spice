@@ -1,14 +1,16 @@
 .subckt intcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h
 
 * UP OUTPUT
-* nine fingers of MP0's unit: I_u = 9/8 I_R
-XPu yu vg avdd avdd sg13_hv_pmos w=18u l=2u ng=9
-XPuc xu pcas yu avdd sg13_hv_pmos w=18u l=0.5u ng=9
+* thirteen fingers of MP0's unit: I_u = 13/8 I_R (turn map: ramps, window and span at slow)
+XPu yu vg avdd avdd sg13_hv_pmos w=26u l=2u ng=13
+XPuc xu pcas yu avdd sg13_hv_pmos w=26u l=0.5u ng=13
 
 * DOWN OUTPUT
-* ten fingers of the mirror's seven: I_d = 10/7 I_R, so I_d/I_u = 1.27
-XNd yd ngd vss vss sg13_hv_nmos w=20u l=2u ng=10
-XNdc xd ncas yd vss sg13_hv_nmos w=20u l=0.5u ng=10
+* eighteen fingers of the mirror's eleven: I_d = 18/11 I_R, so I_d/I_u = 144/143
+* Slopes 0.7 % apart with the 16-level dither kept the count monotonic on the turn map;
+* a ratio far from 1 behaves as random turn waits.
+XNd yd ngd vss vss sg13_hv_nmos w=36u l=2u ng=18
+XNdc xd ncas yd vss sg13_hv_nmos w=36u l=0.5u ng=18
 
 * STEERING
 * small switches: their junctions at xu and xd share charge with vint at each turn

@@ -10,7 +10,7 @@ Xcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
 Xcint vint vss cint
 
 * WINDOW
-Xlad vref vss vh vhold vl sel0_h sel0b_h sel1_h sel1b_h ladder
+Xlad vref vss vh vhold vl sel0_h sel0b_h sel1_h sel1b_h sel2_h sel2b_h sel3_h sel3b_h ladder
 Xchi avdd vss clk_hi vint vh hip hin cmp
 Xclo avdd vss clk_lo vl vint lop lon cmp
 Xrs avdd vss hip lop clk_h pd_h up upb dn dnb dir_h clk_hi clk_lo rslatch
@@ -20,7 +20,9 @@ Xlpd avdd dvdd vss pd pd_h pdb_h lsup_fs
 Xlck avdd dvdd vss gclk clk_h clk_hb lsup
 Xls0 avdd dvdd vss sel0 sel0_h sel0b_h lsup
 Xls1 avdd dvdd vss sel1 sel1_h sel1b_h lsup
+Xls2 avdd dvdd vss sel2 sel2_h sel2b_h lsup
+Xls3 avdd dvdd vss sel3 sel3_h sel3b_h lsup
 
 * 1.2 V SIDE
-Xpg dvdd vss dir_h clk pd pulse gclk sel0 sel1 pulsegen
+Xpg dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 pulsegen
 .ends masvif

@@ -6,9 +6,9 @@ XPm ym vg avdd avdd sg13_hv_pmos w=16u l=2u ng=8
 XPmc ngd pcas ym avdd sg13_hv_pmos w=16u l=0.5u ng=8
 
 * NMOS INPUT, HIGH-SWING CASCODE
-* seven 2u/2u fingers; the down device in intcore has ten, so I_d = 10/7 I_R
-XNmc ngd ncas xm vss sg13_hv_nmos w=14u l=0.5u ng=7      ; one 2u/0.5u finger a main finger, as in intcore
-XNm xm ngd vss vss sg13_hv_nmos w=14u l=2u ng=7
+* eleven 2u/2u fingers; the down device in intcore has eighteen, so I_d = 18/11 I_R
+XNmc ngd ncas xm vss sg13_hv_nmos w=22u l=0.5u ng=11     ; one 2u/0.5u finger a main finger, as in intcore
+XNm xm ngd vss vss sg13_hv_nmos w=22u l=2u ng=11
 
 * POWER-DOWN
 XNpd ngd pd_h vss vss sg13_hv_nmos w=1u l=0.5u              ; ties the down gates off

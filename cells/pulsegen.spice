@@ -1,4 +1,4 @@
-.subckt pulsegen dvdd vss dir_h clk pd pulse gclk sel0 sel1
+.subckt pulsegen dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3
 
 * DOWN-SHIFTER
 * thick-oxide inverter on dvdd: its gate takes the full avdd swing of dir_h
@@ -22,12 +22,17 @@ Xbot bot s2n s3 dvdd vss sg13g2_and2_1               ; bottom turn: dir fell
 Xpf pulse pulsen gclk top pdb dvdd vss sg13g2_dfrbp_1
 
 * DITHER SEQUENCE
-* a 2-bit count stepped on the bottom turn, while the lo comparator is parked; taps taken bit-reversed
-Xx0 d0 c0 bot dvdd vss sg13g2_xor2_1
-Xc0 c0 c0n gclk d0 pdb dvdd vss sg13g2_dfrbp_1
-Xa1 b1 bot c0 dvdd vss sg13g2_and2_1
-Xx1 d1 c1 b1 dvdd vss sg13g2_xor2_1
-Xc1 c1 c1n gclk d1 pdb dvdd vss sg13g2_dfrbp_1
-Xsl0 sel0 c1 dvdd vss sg13g2_buf_1
-Xsl1 sel1 c0 dvdd vss sg13g2_buf_1
+* 7-bit LFSR, x^7 + x^6 + 1, shifted once a bottom turn while the lo comparator is parked.
+* XNOR feedback makes the all-zero reset state legal (all ones is the stuck one), so every
+* wake restarts the same sequence. The tap code is state bits 5 to 2.
+Xlg lclk gclk bot dvdd vss sg13g2_lgcp_1              ; one clock edge a bottom turn
+Xfb fb s6 s5 dvdd vss sg13g2_xnor2_1
+Xq0 s0 lclk fb pdb dvdd vss sg13g2_dfrbpq_1
+Xq1 s1 lclk s0 pdb dvdd vss sg13g2_dfrbpq_1
+Xq2 sel0 lclk s1 pdb dvdd vss sg13g2_dfrbpq_1
+Xq3 sel1 lclk sel0 pdb dvdd vss sg13g2_dfrbpq_1
+Xq4 sel2 lclk sel1 pdb dvdd vss sg13g2_dfrbpq_1
+Xq5 s5 lclk sel2 pdb dvdd vss sg13g2_dfrbpq_1
+Xq6 s6 lclk s5 pdb dvdd vss sg13g2_dfrbpq_1
+Xsl3 sel3 s5 dvdd vss sg13g2_buf_1                    ; keeps the shifter's load off the feedback
 .ends pulsegen

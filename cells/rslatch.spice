@@ -19,21 +19,27 @@ Xck2 ckb ck avdd vss rslatch_invc
 Xl1 q ckb ck pdb x1 o1 avdd vss rslatch_latch1
 Xl2 x1 ck ckb pd_h e eb avdd vss rslatch_latch0
 
-* DEAD TIME D = 2 CLOCKS
+* DEAD TIME D = 5 CLOCKS
 * After each turn both currents go to the dumps for D whole clocks counted from the
-* deciding falling edge, so the turn phase spreads and the 25 to 50 clock window keeps
-* its margin. F1 = e at the next falling edge, F2 = F1 one falling edge later; one
-* more clock of dead time is one more pair of latches like Xl4 and Xl5.
+* deciding falling edge; D = 5 sets the overhead that centres the 25 to 50 clock window
+* on the turn map. F1 = e at the next falling edge, each Fk = F(k-1) one falling edge
+* later; one more clock of dead time is one more pair of latches like Xl4 and Xl5.
 Xl3 e ckb ck pdb f1b f1 avdd vss rslatch_latch1
 Xl4 f1b ck ckb pd_h x4 o4 avdd vss rslatch_latch0
 Xl5 x4 ckb ck pdb f2b f2 avdd vss rslatch_latch1
+Xl6 f2b ck ckb pd_h x6 o6 avdd vss rslatch_latch0
+Xl7 x6 ckb ck pdb f3b f3 avdd vss rslatch_latch1
+Xl8 f3b ck ckb pd_h x8 o8 avdd vss rslatch_latch0
+Xl9 x8 ckb ck pdb f4b f4 avdd vss rslatch_latch1
+Xl10 f4b ck ckb pd_h x10 o10 avdd vss rslatch_latch0
+Xl11 x10 ckb ck pdb f5b f5 avdd vss rslatch_latch1
 
 * SWITCH DRIVERS
-* up = !q & !F2, dn = q & F2. upb is taken from qb, one gate ahead of q, so up stops
+* up = !q & !F5, dn = q & F5. upb is taken from qb, one gate ahead of q, so up stops
 * two gates after hip.
-Xup1 qb f2b upb avdd vss rslatch_nand2d
+Xup1 qb f5b upb avdd vss rslatch_nand2d
 Xup2 upb up avdd vss rslatch_drv
-Xdn0 q f2 ndn avdd vss rslatch_nand2
+Xdn0 q f5 ndn avdd vss rslatch_nand2
 Xdn1 ndn dn avdd vss rslatch_drv
 Xdn2 dn dnb avdd vss rslatch_drv
 
