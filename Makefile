@@ -2,10 +2,16 @@
 
 SIGNOFF ?= signoff
 
-.PHONY: sim test unit signoff pending corner clean
+.PHONY: sim test unit signoff pending corner layout clean
 
 sim:
 	python3 benches/convert.py
+
+# gdstk comes from PyPI; the kit's Python (PYTHON_EXE) has KLayout but no gdstk,
+# so the plain python3 draws, and installs gdstk first on a clean machine.
+layout:
+	@python3 -c "import gdstk" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check gdstk
+	python3 layout/core.py build/gds layout
 
 unit:
 	python3 -m pytest -q tests

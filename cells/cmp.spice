@@ -10,8 +10,10 @@ XMT tail clk avdd avdd sg13_hv_pmos w=0.3u l=1u             ; current-limited sw
 * sigma(Vos) = 4.5 mV um / sqrt(4 um2) = 2.25 mV a device, 3.2 mV for the pair. The 3 nm
 * sigma of L adds about 1.2 mV a device at l = 0.8u (2.1 mV at 0.5u), so L is not at minimum.
 * Bulk on avdd: the body effect raises |Vth| and so cuts the channel charge kicked back.
-XM1 xn inp tail avdd sg13_hv_pmos w=5u l=0.8u ng=2          ; wide for gm/I
-XM2 xp inn tail avdd sg13_hv_pmos w=5u l=0.8u ng=2
+* Four fingers of 1.25u each, as drawn: the common-centroid row gives xn and xp two inner
+* drains each, so both integrating nodes carry the same junction.
+XM1 xn inp tail avdd sg13_hv_pmos w=5u l=0.8u ng=4          ; wide for gm/I
+XM2 xp inn tail avdd sg13_hv_pmos w=5u l=0.8u ng=4
 
 * CROSS-COUPLED LATCH
 XM3 on op xn avdd sg13_hv_pmos w=2u l=0.5u                  ; 4.5 mV a device, 1 mV at the input

@@ -1,0 +1,394 @@
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import gdstk
+
+# KIT LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# RULES (um), from the kit's KLayout rule deck
+GRID = 0.005
+CONT_SIZE = 0.16          # Cnt.a
+CONT_SPACE = 0.18         # Cnt.b
+CONT_IN_ACTIV = 0.07      # Cnt.c
+CONT_IN_POLY = 0.07       # Cnt.d
+CONT_TO_GATE = 0.11       # Cnt.f
+POLY_CONT_TO_ACTIV = 0.14 # Cnt.e
+GATE_ENDCAP = 0.18        # Gat.c
+VIA_SIZE = 0.19           # V1.a, Vn.a
+METAL1_WIDTH = 0.16       # M1.a
+METAL_WIDTH = 0.24        # Metal2 and Metal3 straps, above Mn.a
+VIA_ENDCAP = 0.05         # V1.c1, Vn.c1
+PSD_AROUND_PMOS = 0.4     # pSD beyond P+ Activ and gate ends, as the kit's pmosHV draws it
+PSD_AROUND_TAP = 0.03     # pSD.c1
+NWELL_AROUND_ACTIV = 0.62 # NW.c1, NW.e1 under ThickGateOx
+TGO_AROUND_ACTIV = 0.62
+
+# Source and drain columns: a contact between two gates, or a contact and the Activ edge.
+INNER = CONT_TO_GATE * 2 + CONT_SIZE
+END = CONT_IN_ACTIV + CONT_SIZE + CONT_TO_GATE
+STRIPE = VIA_SIZE + 2 * 0.01            # Metal1 over a column, wide enough to take a via
+PAD = 0.31                              # Metal1 around a via or contact: endcap on every side, M1.d area
+PAD2 = 0.39                             # Metal2 under a lone via2: Mn.d area
+HEAD = POLY_CONT_TO_ACTIV + CONT_SIZE / 2 + 0.1   # gate contact centre beyond the Activ edge
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def box(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def hline(cell, layer, x0, x1, y, width=METAL_WIDTH):
+    rect(cell, layer, min(x0, x1) - PAD / 2, y - width / 2, max(x0, x1) + PAD / 2, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=METAL_WIDTH):
+    rect(cell, layer, x - width / 2, min(y0, y1) - PAD / 2, x + width / 2, max(y0, y1) + PAD / 2)
+
+
+def via1(cell, x, y):
+    box(cell, VIA1, x, y, VIA_SIZE)
+    box(cell, METAL1, x, y, PAD)
+    box(cell, METAL2, x, y, PAD, METAL_WIDTH)
+
+
+def via2(cell, x, y):
+    box(cell, VIA2, x, y, VIA_SIZE)
+    box(cell, METAL2, x, y, PAD, METAL_WIDTH)
+    box(cell, METAL3, x, y, METAL_WIDTH, PAD)
+
+
+def stack(cell, x, y):
+    """Metal1 to Metal3 at one point, off the straps."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    box(cell, METAL2, x, y, PAD2)
+
+
+def contacts(cell, x, y0, y1):
+    """A column of contacts centred at x between y0 and y1 (already inside the enclosure)."""
+    count = max(1, int((y1 - y0 - CONT_SIZE) / (CONT_SIZE + CONT_SPACE)) + 1)
+    pitch = (y1 - y0 - CONT_SIZE) / (count - 1) if count > 1 else 0
+    for index in range(count):
+        y = y0 + CONT_SIZE / 2 + index * pitch if count > 1 else (y0 + y1) / 2
+        box(cell, CONT, x, snap(y), CONT_SIZE)
+
+
+def mos(cell, x, y, w, l, diffusions, gates):
+    """Fingers left to right from Activ corner (x, y); returns column x by net and gate x in order."""
+    fingers = len(gates)
+    width = 2 * END + fingers * l + (fingers - 1) * INNER
+    rect(cell, ACTIV, x, y, x + width, y + w)
+    columns = []
+    gate_x = []
+    for index in range(fingers + 1):
+        if index == 0:
+            column = x + CONT_IN_ACTIV + CONT_SIZE / 2
+        else:
+            column = x + END + index * l + (index - 1) * INNER + CONT_TO_GATE + CONT_SIZE / 2
+        columns.append((snap(column), diffusions[index]))
+        contacts(cell, column, y + CONT_IN_ACTIV, y + w - CONT_IN_ACTIV)
+        rect(cell, METAL1, column - STRIPE / 2, y, column + STRIPE / 2, y + w)
+    for index in range(fingers):
+        left = x + END + index * (l + INNER)
+        rect(cell, GATPOLY, left, y - GATE_ENDCAP, left + l, y + w + GATE_ENDCAP)
+        gate_x.append(snap(left + l / 2))
+    return {"columns": columns, "gates": gate_x, "x1": x + width}
+
+
+def column_of(device, net, which=0):
+    return [column for column, name in device["columns"] if name == net][which]
+
+
+def gate_contact(cell, x, y, l, offset=0.0):
+    """Poly contact on a gate line at height y, moved sideways by offset; Metal1 pad on top."""
+    rect(cell, GATPOLY, x - l / 2, y - 0.15, x + l / 2, y + 0.15)
+    box(cell, GATPOLY, x + offset, y, CONT_SIZE + 2 * CONT_IN_POLY)
+    box(cell, CONT, x + offset, y, CONT_SIZE)
+    box(cell, METAL1, x + offset, y, PAD)
+    return snap(x + offset)
+
+
+def gate_head(cell, x, activ_edge, l, direction):
+    """Gate line carried beyond the Activ edge (direction +1 up, -1 down) to a contact."""
+    y = activ_edge + direction * HEAD
+    rect(cell, GATPOLY, x - l / 2, activ_edge, x + l / 2, y + direction * 0.15)
+    gate_contact(cell, x, y, l)
+    return snap(y)
+
+
+def stub(cell, x, y0, y1):
+    """Metal1 from a source or drain column to a via1 on a Metal2 strap at y1."""
+    rect(cell, METAL1, x - STRIPE / 2, y0, x + STRIPE / 2, y1)
+    via1(cell, x, y1)
+
+
+def tap(cell, x0, x1, y, height, substrate):
+    """A row of tap contacts: P+ in the substrate, or N+ in the well."""
+    rect(cell, ACTIV, x0, y, x1, y + height)
+    count = int((x1 - x0 - 2 * CONT_IN_ACTIV - CONT_SIZE) / (CONT_SIZE + CONT_SPACE)) + 1
+    pitch = (x1 - x0 - 2 * CONT_IN_ACTIV - CONT_SIZE) / (count - 1)
+    for index in range(count):
+        box(cell, CONT, snap(x0 + CONT_IN_ACTIV + CONT_SIZE / 2 + index * pitch), y + height / 2, CONT_SIZE)
+    rect(cell, METAL1, x0, y, x1, y + height)
+    if substrate:
+        rect(cell, PSD, x0 - PSD_AROUND_TAP, y - PSD_AROUND_TAP, x1 + PSD_AROUND_TAP, y + height + PSD_AROUND_TAP)
+
+
+def port(cell, layer, name, x, y):
+    box(cell, PIN[layer], x, y, METAL1_WIDTH)
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def cmp():
+    cell = gdstk.Cell("cmp")
+
+    # ROWS, bottom up
+    y_clock = 0.0                       # clk strap under the reset switches
+    y_reset = y_clock + HEAD            # reset switch Activ bottom, w = 0.3
+    y_substrate = y_reset + 0.3 + 0.55  # substrate tie strip and vss strap
+    tie_height = 0.5
+    y_latch_n = y_substrate + tie_height + 0.6 + 1.0   # NMOS Activ tops are aligned here
+    y_latch_p = y_latch_n + 2.2                         # PMOS Activ bottoms
+    # Channel straps over the latch PMOS (w = 2). The tail strap runs between xp and xn,
+    # and each has avdd on its other side, so both integrating nodes see the same neighbours.
+    y_avdd = y_latch_p + 2.0 + 0.55
+    y_xp = y_avdd + 0.55
+    y_tail = y_xp + 0.55
+    y_xn = y_tail + 0.55
+    y_shield = y_xn + 0.55
+    y_pair = y_shield + 0.55            # input pair Activ bottom, w = 1.25 a finger
+    y_inp = y_pair + 1.25 + HEAD
+    y_inn = y_inp + 0.6
+    y_well_tie = y_inn + 0.6
+
+    # INPUT PAIR, common centroid with a dummy at each end
+    # A = XM1 (gate inp, drain xn), B = XM2 (gate inn, drain xp), D = dummy on tail.
+    pattern = "D A A B B B B A A D"
+    gate_net = {"D": "tail", "A": "inp", "B": "inn"}
+    fingers = pattern.split()
+    diffusions = "tail tail xn tail xp tail xp tail xn tail tail".split()
+    pair_l = 0.8
+    pair_width = 2 * END + len(fingers) * pair_l + (len(fingers) - 1) * INNER
+    pair = mos(cell, -pair_width / 2, y_pair, 1.25, pair_l, diffusions, [gate_net[f] for f in fingers])
+    for x, net in pair["columns"]:
+        stub(cell, x, y_pair, {"tail": y_tail, "xn": y_xn, "xp": y_xp}[net])
+    for x, net in zip(pair["gates"], [gate_net[f] for f in fingers]):
+        y = gate_head(cell, x, y_pair + 1.25, pair_l, +1)
+        if net == "inn":
+            rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, y_inn)
+            via1(cell, x, y_inn)
+        elif net == "inp":
+            via1(cell, x, y_inp)
+    for side in (0, -1):
+        dummy_x = pair["gates"][side]
+        end_x = pair["columns"][side][0]
+        y = y_pair + 1.25 + HEAD
+        rect(cell, METAL1, end_x - STRIPE / 2, y_pair, end_x + STRIPE / 2, y + PAD / 2)
+        rect(cell, METAL1, min(end_x, dummy_x), y - PAD / 2, max(end_x, dummy_x), y + PAD / 2)
+    inp_gates = [x for x, f in zip(pair["gates"], fingers) if f == "A"]
+    inn_gates = [x for x, f in zip(pair["gates"], fingers) if f == "B"]
+    hline(cell, METAL2, min(inp_gates), max(inp_gates), y_inp)
+    hline(cell, METAL2, min(inn_gates), max(inn_gates), y_inn)
+
+    # TAIL SWITCH
+    tail_l = 1.0
+    tail_x = -pair_width / 2 - 0.6 - (2 * END + tail_l)
+    tail = mos(cell, tail_x, y_pair, 0.3, tail_l, ["avdd", "tail"], ["clk"])
+    stub(cell, column_of(tail, "avdd"), y_pair, y_avdd)
+    stub(cell, column_of(tail, "tail"), y_pair, y_tail)
+    clock_x = tail["gates"][0]
+    y_tail_gate = gate_head(cell, clock_x, y_pair + 0.3, tail_l, +1)
+    stack(cell, clock_x, y_tail_gate)
+
+    # LATCH AND BUFFER COLUMNS
+    # Each column is a PMOS over an NMOS on one gate line, drains outward, mirrored about x = 0:
+    # gate x, PMOS w and l, NMOS w and l, drain, gate, gate contact height, PMOS source.
+    y_a = y_latch_n + 1.45
+    y_b = y_latch_n + 0.75
+    columns = [
+        (-3.39, (2.0, 0.5), (0.6, 0.6), "op", "on", y_b, "xp"),    # XM4 over XM6
+        (3.39, (2.0, 0.5), (0.6, 0.6), "on", "op", y_a, "xn"),     # XM3 over XM5
+        (-5.4, (0.6, 0.4), (0.3, 0.45), "opb", "op", y_a, "avdd"),  # XB1P over XB1N
+        (5.4, (0.6, 0.4), (0.3, 0.45), "onb", "on", y_b, "avdd"),   # XB3P over XB3N
+        (-7.4, (2.0, 0.4), (1.0, 0.45), "outp", "opb", y_b, "avdd"),  # XB2P over XB2N
+        (7.4, (2.0, 0.4), (1.0, 0.45), "outn", "onb", y_a, "avdd"),   # XB4P over XB4N
+    ]
+    drains = {}
+    pads = {}
+    strap_points = {"avdd": [], "xn": [], "xp": []}
+    for x, (wp, lp), (wn, ln), drain, gate, y_gate, source in columns:
+        outward = -1 if x < 0 else 1
+        p_left = x - lp / 2 - END
+        n_left = x - ln / 2 - END
+        p_nets = [drain, source] if outward < 0 else [source, drain]
+        n_nets = [drain, "vss"] if outward < 0 else ["vss", drain]
+        p = mos(cell, p_left, y_latch_p, wp, lp, p_nets, [gate])
+        n = mos(cell, n_left, y_latch_n - wn, wn, ln, n_nets, [gate])
+        p_drain, n_drain = column_of(p, drain), column_of(n, drain)
+        rect(cell, METAL1, min(p_drain, n_drain) - STRIPE / 2, y_latch_n,
+             max(p_drain, n_drain) + STRIPE / 2, y_latch_p)
+        drains[drain] = (p_drain + n_drain) / 2
+        rect(cell, GATPOLY, x - min(lp, ln) / 2, y_latch_n, x + min(lp, ln) / 2, y_latch_p)
+        pads[drain] = gate_contact(cell, x, y_gate, min(lp, ln), offset=-0.2 * outward)
+        p_source = column_of(p, source)
+        stub(cell, p_source, y_latch_p + wp, {"avdd": y_avdd, "xn": y_xn, "xp": y_xp}[source])
+        strap_points[source].append(p_source)
+        n_source = column_of(n, "vss")
+        rect(cell, METAL1, n_source - STRIPE / 2, y_substrate + tie_height / 2, n_source + STRIPE / 2,
+             y_latch_n - wn)
+
+    # CROSS-COUPLING AND BUFFER INPUTS, Metal1 in the gap between the wells
+    hline(cell, METAL1, drains["op"], pads["on"], y_a, METAL1_WIDTH + 0.04)
+    hline(cell, METAL1, pads["opb"], drains["op"], y_a, METAL1_WIDTH + 0.04)
+    hline(cell, METAL1, drains["on"], pads["op"], y_b, METAL1_WIDTH + 0.04)
+    hline(cell, METAL1, pads["onb"], drains["on"], y_b, METAL1_WIDTH + 0.04)
+    hline(cell, METAL1, drains["opb"], pads["outp"], y_b, METAL1_WIDTH + 0.04)
+    hline(cell, METAL1, drains["onb"], pads["outn"], y_a, METAL1_WIDTH + 0.04)
+
+    # RESET SWITCHES
+    # Two mirrored strips under the substrate tie, drains up to Metal3 spines.
+    reset_l = 0.45
+    reset_width = 2 * END + 2 * reset_l + INNER
+    left = mos(cell, -0.5 - reset_width, y_reset, 0.3, reset_l, ["op", "vss", "xp"], ["clk", "clk"])
+    right = mos(cell, 0.5, y_reset, 0.3, reset_l, ["xn", "vss", "on"], ["clk", "clk"])
+    spines = {}
+    y_drain_via = y_reset + 0.3 + 0.1
+    for strip in (left, right):
+        for x, net in strip["columns"]:
+            if net == "vss":
+                rect(cell, METAL1, x - STRIPE / 2, y_reset, x + STRIPE / 2, y_substrate + tie_height / 2)
+            else:
+                rect(cell, METAL1, x - STRIPE / 2, y_reset, x + STRIPE / 2, y_drain_via)
+                stack(cell, x, y_drain_via)
+                spines[net] = x
+        for x in strip["gates"]:
+            y = gate_head(cell, x, y_reset, reset_l, -1)
+            via1(cell, x, y)
+    hline(cell, METAL2, clock_x, right["gates"][-1], y_clock)
+    via2(cell, clock_x, y_clock)
+    vline(cell, METAL3, clock_x, y_clock, y_tail_gate)
+
+    # SPINES, Metal3
+    for net, y_top in (("op", y_a), ("on", y_b), ("xp", y_xp), ("xn", y_xn)):
+        vline(cell, METAL3, spines[net], y_drain_via, y_top)
+        if net in ("op", "on"):
+            stack(cell, spines[net], y_top)
+        else:
+            via2(cell, spines[net], y_top)
+
+    # CHANNEL STRAPS, Metal2
+    tail_columns = [x for x, net in pair["columns"] if net == "tail"] + [column_of(tail, "tail")]
+    hline(cell, METAL2, min(tail_columns), max(tail_columns), y_tail)
+    for x, net in pair["columns"]:
+        if net in ("xn", "xp"):
+            strap_points[net].append(x)
+    # xn and xp straps run equally long, so the two integrating nodes see the same wire
+    span = max(abs(x) for x in strap_points["xn"] + strap_points["xp"] + [spines["xn"], spines["xp"]])
+    hline(cell, METAL2, -span, span, y_xn)
+    hline(cell, METAL2, -span, span, y_xp)
+    avdd_x = 8.4
+    hline(cell, METAL2, column_of(tail, "avdd"), avdd_x, y_avdd)
+
+    # TIES
+    # One substrate strip carries vss for both NMOS rows; the well tie runs along the top.
+    edge = 8.8
+    tap(cell, -edge, edge, y_substrate, tie_height, substrate=True)
+    tap(cell, -edge, edge, y_well_tie, 1.0, substrate=False)
+    hline(cell, METAL2, -span, avdd_x, y_shield)
+    via2(cell, avdd_x, y_avdd)
+    via2(cell, avdd_x, y_shield)
+    vline(cell, METAL3, avdd_x, y_avdd, y_well_tie + 0.5)
+    stack(cell, avdd_x, y_well_tie + 0.5)
+
+    # WELL, IMPLANT AND THICK OXIDE
+    pmos_left = tail_x
+    pmos_right = max(x for x, *rest in columns) + 0.2 + END
+    rect(cell, PSD, pmos_left - PSD_AROUND_PMOS, y_latch_p - PSD_AROUND_PMOS,
+         pmos_right + PSD_AROUND_PMOS, y_pair + 1.25 + PSD_AROUND_PMOS)
+    rect(cell, NWELL, -edge - NWELL_AROUND_ACTIV, y_latch_p - NWELL_AROUND_ACTIV,
+         edge + NWELL_AROUND_ACTIV, y_well_tie + 1.0 + NWELL_AROUND_ACTIV)
+    rect(cell, THICKGATEOX, -edge - TGO_AROUND_ACTIV, y_clock - HEAD - 0.5,
+         edge + TGO_AROUND_ACTIV, y_well_tie + 1.0 + TGO_AROUND_ACTIV)
+
+    # PORTS
+    port(cell, METAL1, "avdd", 0, y_well_tie + 0.5)
+    port(cell, METAL1, "vss", 0, y_substrate + tie_height / 2)
+    port(cell, METAL2, "clk", 0, y_clock)
+    port(cell, METAL2, "inp", 0, y_inp)
+    port(cell, METAL2, "inn", 0, y_inn)
+    port(cell, METAL1, "outp", drains["outp"], (y_a + y_b) / 2)
+    port(cell, METAL1, "outn", drains["outn"], (y_a + y_b) / 2)
+    return cell
+
+
+# PNG VIEW
+# A plain raster of the drawn rectangles, so the view needs nothing beyond the standard library.
+COLOURS = [
+    (NWELL, (225, 225, 200)), (ACTIV, (90, 190, 90)), (GATPOLY, (220, 60, 60)),
+    (METAL1, (70, 110, 220)), (METAL2, (200, 150, 40)), (METAL3, (150, 70, 190)), (CONT, (20, 20, 20)),
+]
+
+
+def write_png(cell, path, scale=30):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width, height = int((x1 - x0) * scale) + 1, int((y1 - y0) * scale) + 1
+    image = [bytearray(b"\xff" * (3 * width)) for _ in range(height)]
+    for layer, colour in COLOURS:
+        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+            (a, b), (c, d) = polygon.bounding_box()
+            left, right = int((a - x0) * scale), int((c - x0) * scale)
+            for row in range(int((b - y0) * scale), int((d - y0) * scale)):
+                line = image[height - 1 - row]
+                for column in range(left, right):
+                    if layer in (METAL2, METAL3) and (column + row) % 3:
+                        continue
+                    line[3 * column:3 * column + 3] = bytes(colour)
+    raw = b"".join(b"\x00" + bytes(line) for line in image)
+
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
+
+    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
+    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header)
+                           + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+
+
+def main(out_dir="build/gds", png_dir="layout"):
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    for build in (cmp,):
+        cell = build()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(Path(out_dir) / f"{cell.name}.gds")
+        write_png(cell, Path(png_dir) / f"{cell.name}.png")
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
