@@ -37,3 +37,24 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 - **Kick spiked vl through the selector.** With 0.5u tap switches the lo comparator's kick lifted vl by 60 mV in the evaluate phase and the first evaluation after parking fired at once: the converter turned at vint 0.79 V instead of 0.5 V (whole bench). Fix: 10u switches, about 0.5 kohm in the path.
 - **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift does not follow the tap capacitance, so it is not the kick's step on the tap. It stays open with its best figure; a lower tap impedance or a smaller kick from the input pair is next.
+
+## Comparator layout
+
+The comparator is drawn by `layout/core.py` (`make layout`, gdstk from PyPI) as 18.84 x 15.98 um (301 um2 as signoff measures it). The input pair is one row of four 1.25 um fingers each, common centroid with a dummy on tail at each end (`D A A B B B B A A D`), so xn and xp each get two inner drains; `cells/cmp.spice` now says ng=4 for XM1 and XM2 to match. Below it, the latch and buffers stand in mirrored columns, each a PMOS over an NMOS on one gate line. The reset switches sit in two mirrored strips under the substrate tie, and reach xn, xp, op and on through Metal3. Figures are from `signoff run signoff/cmp.toml` (extracted, tt, 30 fixed-seed samples) unless a run names another source.
+
+| result | extracted | schematic |
+|---|---|---|
+| DRC (kit's KLayout deck) | no violation | |
+| LVS (netgen) | 19 devices and 7 ports match | |
+| wiring capacitance | 26.4 fF | |
+| offset sigma, 0.5 V, 30 samples | 4.48 mV | 4.90 mV (`signoff sim ... --schematic`, before ng=4) |
+| offset mean of those samples | 3.04 mV | 0.28 mV |
+| tl at 5 mV overdrive, tt | 2.62 to 2.70 ns | 2.25 to 2.30 ns |
+| tl, slow and fast (2 samples each) | 2.78 and 2.61 ns | 2.35 and 2.28 ns |
+
+- **Metal1 and Metal2 pads under the minimum area.** A via pad of 0.29 um (the endcap all round) is 0.084 um2 against M1.d's 0.09; a lone Metal2 pad under a via stack was below M2.d's 0.144 um2. Fix: 0.31 um Metal1 pads, and a 0.39 um Metal2 pad only where a via1 and a via2 stack off the straps.
+- **Notches on the straps.** With the 0.39 um Metal2 pad on every via1, two pads 0.53 um apart on one strap left a 0.14 um notch (M2.b). Fix: a via1 or via2 on a strap takes a pad no wider than the strap.
+- **Pins wider than their metal.** 0.29 um pin boxes stuck out of 0.24 um straps and the drain joins (Pin.e, Pin.f). Fix: 0.16 um pin boxes.
+- **Systematic offset from the channel straps.** With the straps ordered avdd, xn, xp, tail from the latch up, the 30 extracted samples averaged -6.3 mV (sigma 4.0 mV) against 0.28 mV on the schematic. The extracted netlist showed why: xp coupled 1.42 fF to tail and xn only 0.31 fF, while xn had 1.71 fF to avdd and xp 0.58 fF. tail moves when the clock falls, so it pushed charge into xp alone. Fix: the order avdd, xp, tail, xn, avdd from the latch up, with the xn and xp straps equally long (xp to tail 1.52 fF, xn to tail 1.60 fF, both about 1.75 fF to avdd). A one-off nominal run of the bench (no mismatch) then gave 1.9 mV extracted and -0.02 mV on the schematic. The rest comes from the op and on wires, which cross in Metal1 at two heights. The row's figure is the sigma about the mean, so this part does not enter it.
+- **Latency grows by 0.4 ns when extracted.** The 26 fF of wiring, mostly on op, on and the straps, adds about 0.4 ns to the schematic's 2.27 ns at tt. This is still well inside the 4 ns planned at typical.
+- The planted layout fault (`tests/faults/avdd_spine_via.patch`) drops the via stack where the avdd spine meets the well tie. signoff's faults check catches it in LVS because the five avdd-sourced PMOS lose their avdd.
