@@ -47,9 +47,9 @@ The comparator is drawn by `layout/core.py` (`make layout`, gdstk from PyPI) as 
 | DRC (kit's KLayout deck) | no violation | |
 | LVS (netgen) | 19 devices and 7 ports match | |
 | wiring capacitance | 26.4 fF | |
-| offset sigma, 0.5 V, 30 samples | 4.48 mV | 4.90 mV (`signoff sim ... --schematic`, before ng=4) |
+| offset sigma, 0.5 V, 30 samples | 4.48 mV | 4.87 mV (`signoff sim signoff/cmp.toml offset --corner tt --schematic`) |
 | offset mean of those samples | 3.04 mV | 0.28 mV |
-| tl at 5 mV overdrive, tt | 2.62 to 2.70 ns | 2.25 to 2.30 ns |
+| tl at 5 mV overdrive, tt | 2.62 to 2.70 ns | 2.24 to 2.29 ns |
 | tl, slow and fast (2 samples each) | 2.78 and 2.61 ns | 2.35 and 2.28 ns |
 
 - **Metal1 and Metal2 pads under the minimum area.** A via pad of 0.29 um (the endcap all round) is 0.084 um2 against M1.d's 0.09; a lone Metal2 pad under a via stack was below M2.d's 0.144 um2. Fix: 0.31 um Metal1 pads, and a 0.39 um Metal2 pad only where a via1 and a via2 stack off the straps.
