@@ -32,7 +32,6 @@ GATE_ENDCAP = 0.18        # Gat.c
 VIA_SIZE = 0.19           # V1.a, Vn.a
 METAL1_WIDTH = 0.16       # M1.a
 METAL_WIDTH = 0.24        # Metal2 and Metal3 straps, above Mn.a
-VIA_ENDCAP = 0.05         # V1.c1, Vn.c1
 PSD_AROUND_PMOS = 0.4     # pSD beyond P+ Activ and gate ends, as the kit's pmosHV draws it
 PSD_AROUND_TAP = 0.03     # pSD.c1
 NWELL_AROUND_ACTIV = 0.62 # NW.c1, NW.e1 under ThickGateOx
@@ -42,7 +41,7 @@ TGO_AROUND_ACTIV = 0.62
 INNER = CONT_TO_GATE * 2 + CONT_SIZE
 END = CONT_IN_ACTIV + CONT_SIZE + CONT_TO_GATE
 STRIPE = VIA_SIZE + 2 * 0.01            # Metal1 over a column, wide enough to take a via
-PAD = 0.31                              # Metal1 around a via or contact: endcap on every side, M1.d area
+PAD = 0.31                              # Metal1 around a via or contact: 0.05 endcap all round, M1.d area
 PAD2 = 0.39                             # Metal2 under a lone via2: Mn.d area
 HEAD = POLY_CONT_TO_ACTIV + CONT_SIZE / 2 + 0.1   # gate contact centre beyond the Activ edge
 
@@ -117,11 +116,11 @@ def mos(cell, x, y, w, l, diffusions, gates):
         left = x + END + index * (l + INNER)
         rect(cell, GATPOLY, left, y - GATE_ENDCAP, left + l, y + w + GATE_ENDCAP)
         gate_x.append(snap(left + l / 2))
-    return {"columns": columns, "gates": gate_x, "x1": x + width}
+    return {"columns": columns, "gates": gate_x}
 
 
-def column_of(device, net, which=0):
-    return [column for column, name in device["columns"] if name == net][which]
+def column_of(device, net):
+    return [column for column, name in device["columns"] if name == net][0]
 
 
 def gate_contact(cell, x, y, l, offset=0.0):
