@@ -54,6 +54,8 @@ Two commands set everything up:
 
 While designing, `make corner BENCH=wake CORNER=slow` runs one bench at one corner.
 
+`make layout` draws the comparator with `layout/core.py` into `build/gds/cmp.gds` (gdstk from PyPI, which the target installs if it is missing). `signoff run signoff/cmp.toml` then signs off the drawn comparator alone: DRC, LVS, extraction and its offset row on the extracted netlist over 30 fixed-seed samples, in about 3.5 minutes on 2 cores. Its results are in the design notes.
+
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification from the benches here; only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list). It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
 
 ## Ports
