@@ -27,7 +27,7 @@ Xdut avdd 0 clk inp inn outp outn cmp
 * NOR3 (other inputs low, as while the latch is set), plus an estimated 5 fF of wire.
 * outn is left open there too.
 Xnor 0 outp 0 q avdd 0 rslatch_nor3
-Cq q 0 6f
+Cq q 0 6f                                  ; the latch output's own gates, estimated
 Cwire outp 0 5f
 
 .option method=gear reltol=1e-4
