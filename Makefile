@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS ?= $(wildcard signoff/*.toml)
 NPROC := $(shell nproc)
 
-.PHONY: sim deps test unit signoff pending corner crossings model clean
+.PHONY: sim deps test unit layout signoff pending corner crossings model clean
 
 sim: deps
 	$(PYTHON) benches/convert.py
@@ -18,6 +18,10 @@ deps:
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core into build/gds; gdstk comes from PyPI (the kit's KLayout Python has no gdstk)
+layout: deps
+	$(PYTHON) layout/core.py build/gds layout
 
 # every configuration in signoff/ side by side; each prints its log, its exit status and its CPU time
 signoff:
@@ -55,6 +59,7 @@ crossings:
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "elapsed $$(( $$(date +%s) - start )) s on $(NPROC) cores"; \
