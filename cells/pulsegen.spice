@@ -26,13 +26,13 @@ Xpf pulse pulsen gclk top pdb dvdd vss sg13g2_dfrbp_1
 * XNOR feedback makes the all-zero reset state legal (all ones is the stuck one), so every
 * wake restarts the same sequence. The tap code is state bits 5 to 2.
 Xlg lclk gclk bot dvdd vss sg13g2_lgcp_1              ; one clock edge a bottom turn
-Xfb fb s6 s5 dvdd vss sg13g2_xnor2_1
-Xq0 s0 lclk fb pdb dvdd vss sg13g2_dfrbpq_1
-Xq1 s1 lclk s0 pdb dvdd vss sg13g2_dfrbpq_1
-Xq2 sel0 lclk s1 pdb dvdd vss sg13g2_dfrbpq_1
+Xfb fb q6 q5 dvdd vss sg13g2_xnor2_1
+Xq0 q0 lclk fb pdb dvdd vss sg13g2_dfrbpq_1
+Xq1 q1 lclk q0 pdb dvdd vss sg13g2_dfrbpq_1
+Xq2 sel0 lclk q1 pdb dvdd vss sg13g2_dfrbpq_1
 Xq3 sel1 lclk sel0 pdb dvdd vss sg13g2_dfrbpq_1
 Xq4 sel2 lclk sel1 pdb dvdd vss sg13g2_dfrbpq_1
-Xq5 s5 lclk sel2 pdb dvdd vss sg13g2_dfrbpq_1
-Xq6 s6 lclk s5 pdb dvdd vss sg13g2_dfrbpq_1
-Xsl3 sel3 s5 dvdd vss sg13g2_buf_1                    ; keeps the shifter's load off the feedback
+Xq5 q5 lclk sel2 pdb dvdd vss sg13g2_dfrbpq_1
+Xq6 q6 lclk q5 pdb dvdd vss sg13g2_dfrbpq_1
+Xsl3 sel3 q5 dvdd vss sg13g2_buf_1                    ; keeps the shifter's load off the feedback
 .ends pulsegen
