@@ -1,5 +1,11 @@
 Masvif integrator outputs against vint: headroom of the up and down currents
 * the V-to-I path from bias to intcore; vint forced, the steering picks up or down
+* The neighbours are read here for the drawn core's configuration, which lists intcore alone;
+* where they are listed cells, signoff simulates its own copies instead.
+.include $ROOT/cells/lsup_fs.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/vi.spice
+.include $ROOT/cells/mirror.spice
 
 Vdd avdd 0 {vdd}
 Vdv dvdd 0 {dvdd}

@@ -21,5 +21,4 @@ XSdd avdd dnb xd vss sg13_hv_nmos w=1u l=0.45u             ; dump: xd sits a Vtn
 
 * HOLD
 XSh vint pd_h vhold vss sg13_hv_nmos w=1u l=0.45u
-Cw vint vss 40f                                            ; estimated wire load of the vint net
 .ends intcore

@@ -44,6 +44,10 @@ STRIPE = VIA_SIZE + 2 * 0.01            # Metal1 over a column, wide enough to t
 PAD = 0.31                              # Metal1 around a via or contact: 0.05 endcap all round, M1.d area
 PAD2 = 0.39                             # Metal2 under a lone via2: Mn.d area
 HEAD = POLY_CONT_TO_ACTIV + CONT_SIZE / 2 + 0.1   # gate contact centre beyond the Activ edge
+BAR_GAP = GATE_ENDCAP + 0.22            # poly bar beyond the Activ edge, clear of a dummy's end cap (Gat.b)
+BAR_WIDTH = CONT_SIZE + 2 * CONT_IN_POLY
+BAR_CONTACT = 0.4                       # bar contact centre beyond the row's end
+BAR_OVERHANG = BAR_CONTACT + BAR_WIDTH / 2
 
 
 def snap(value):
@@ -345,6 +349,245 @@ def cmp():
     return cell
 
 
+def strip(cell, x, y, w, l, diffusions, gates, inner):
+    """As mos, with a wider column between gates, so a gate contact clears the next column's stub."""
+    fingers = len(gates)
+    width = 2 * END + fingers * l + (fingers - 1) * inner
+    rect(cell, ACTIV, x, y, x + width, y + w)
+    columns = []
+    gate_x = []
+    for index in range(fingers + 1):
+        if index == 0:
+            column = x + CONT_IN_ACTIV + CONT_SIZE / 2
+        elif index == fingers:
+            column = x + width - CONT_IN_ACTIV - CONT_SIZE / 2
+        else:
+            column = x + END + index * l + (index - 1) * inner + inner / 2
+        columns.append((snap(column), diffusions[index]))
+        contacts(cell, column, y + CONT_IN_ACTIV, y + w - CONT_IN_ACTIV)
+        rect(cell, METAL1, column - STRIPE / 2, y, column + STRIPE / 2, y + w)
+    for index in range(fingers):
+        left = x + END + index * (l + inner)
+        rect(cell, GATPOLY, left, y - GATE_ENDCAP, left + l, y + w + GATE_ENDCAP)
+        gate_x.append(snap(left + l / 2))
+    return {"columns": columns, "gates": gate_x}
+
+
+def gate_bar(cell, device, fingers, l, left, right, activ_edge, direction):
+    """Joins the listed fingers by a poly bar beyond the Activ edge, contacted past both row ends and
+    strapped in Metal2 between them; source and drain stubs cross the bar in Metal1. Returns the strap height."""
+    near = activ_edge + direction * BAR_GAP
+    far = near + direction * BAR_WIDTH
+    y = (near + far) / 2
+    for index in fingers:
+        x = device["gates"][index]
+        rect(cell, GATPOLY, x - l / 2, activ_edge, x + l / 2, near)
+    rect(cell, GATPOLY, left - BAR_OVERHANG, near, right + BAR_OVERHANG, far)
+    for x in (left - BAR_CONTACT, right + BAR_CONTACT):
+        box(cell, CONT, x, y, CONT_SIZE)
+        via1(cell, x, y)
+    hline(cell, METAL2, left - BAR_CONTACT, right + BAR_CONTACT, y)
+    return snap(y)
+
+
+def dummy_tie(cell, device, index, l, activ_edge, direction):
+    """Ties an end dummy's gate to the outer column beside it, which carries the same net."""
+    dummy_x = device["gates"][index]
+    end_x = device["columns"][0 if index == 0 else -1][0]
+    y = gate_head(cell, dummy_x, activ_edge, l, direction)
+    rect(cell, METAL1, end_x - STRIPE / 2, activ_edge, end_x + STRIPE / 2, y + direction * PAD / 2)
+    rect(cell, METAL1, min(end_x, dummy_x), y - PAD / 2, max(end_x, dummy_x), y + PAD / 2)
+
+
+def pair_strap(cell, x0, x1, y_low, y_high):
+    """One Metal2 strap wide enough for two rows of vias, one row from each device that it joins."""
+    rect(cell, METAL2, x0 - PAD / 2, y_low - METAL_WIDTH / 2, x1 + PAD / 2, y_high + METAL_WIDTH / 2)
+
+
+def intcore():
+    cell = gdstk.Cell("intcore")
+
+    # ROWS, bottom up: substrate tie, down output, down cascode, NMOS switches, gate channel,
+    # PMOS switches, up cascode, up output, well tie
+    y_substrate = 0.0
+    tie_height = 0.5
+    y_down = y_substrate + tie_height + 1.0     # down output Activ bottom, ngd bar below it
+    y_yd_out = y_down + 2.0 + 0.9               # yd vias of the output row
+    y_yd_cascode = y_yd_out + 0.55              # yd vias of the cascode row
+    y_down_cascode = y_yd_cascode + 1.05        # ncas bar below it
+    y_xd = y_down_cascode + 2.0 + 0.55
+    y_nmos_switches = y_xd + 1.0
+    y_nmos_vias = y_nmos_switches - 0.4         # vias under the NMOS switches
+    y_pd_h = y_nmos_switches + 1.0 + HEAD       # gate straps, NMOS switches
+    y_dn = y_pd_h + 0.55
+    y_dnb = y_dn + 0.55
+    y_up = y_dnb + 0.55                         # gate straps, PMOS switches
+    y_upb = y_up + 0.55
+    y_pmos_switches = y_upb + HEAD
+    y_pmos_vias = y_pmos_switches + 1.0 + 0.4   # vias over the PMOS switches
+    y_xu = y_pmos_switches + 1.0 + 1.0
+    y_up_cascode = y_xu + 0.55                  # pcas bar above it
+    y_yu_cascode = y_up_cascode + 2.0 + 1.05    # yu vias of the cascode row
+    y_yu_out = y_yu_cascode + 0.55              # yu vias of the output row
+    y_up_out = y_yu_out + 0.55                  # vg bar above it
+    y_well_tie = y_up_out + 2.0 + 1.0
+    well_tie_height = 1.0
+
+    # DOWN OUTPUT, 18 fingers of 2u/2u with a dummy on vss at each end
+    down_pattern = "D N N N N N N N N N N N N N N N N N N D"
+    fingers = down_pattern.split()
+    down_nets = ["vss"] + ["vss" if index % 2 == 0 else "yd" for index in range(len(fingers) - 1)] + ["vss"]
+    down_width = 2 * END + len(fingers) * 2.0 + (len(fingers) - 1) * INNER
+    down = mos(cell, -down_width / 2, y_down, 2.0, 2.0, down_nets, fingers)
+    real = [index for index, finger in enumerate(fingers) if finger != "D"]
+    y_ngd = gate_bar(cell, down, real, 2.0, -down_width / 2, down_width / 2, y_down, -1)
+    for index in (0, len(fingers) - 1):
+        dummy_tie(cell, down, index, 2.0, y_down + 2.0, +1)
+    for x, net in down["columns"]:
+        if net == "vss":
+            rect(cell, METAL1, x - STRIPE / 2, y_substrate + tie_height / 2, x + STRIPE / 2, y_down)
+        else:
+            stub(cell, x, y_down + 2.0, y_yd_out)
+
+    # DOWN CASCODE, 18 fingers of 2u/0.5u
+    # No dummies on the cascodes: their mismatch barely moves the output current.
+    cascode_fingers = 18
+    down_cascode_width = 2 * END + cascode_fingers * 0.5 + (cascode_fingers - 1) * INNER
+    down_cascode_nets = ["yd" if index % 2 == 0 else "xd" for index in range(cascode_fingers + 1)]
+    down_cascode = mos(cell, -down_cascode_width / 2, y_down_cascode, 2.0, 0.5, down_cascode_nets,
+                       ["ncas"] * cascode_fingers)
+    y_ncas = gate_bar(cell, down_cascode, range(cascode_fingers), 0.5, -down_cascode_width / 2,
+                      down_cascode_width / 2, y_down_cascode, -1)
+    for x, net in down_cascode["columns"]:
+        if net == "yd":
+            stub(cell, x, y_down_cascode, y_yd_cascode)
+        else:
+            stub(cell, x, y_down_cascode + 2.0, y_xd)
+    yd_columns = [x for x, net in down["columns"] + down_cascode["columns"] if net == "yd"]
+    pair_strap(cell, min(yd_columns), max(yd_columns), y_yd_out, y_yd_cascode)
+
+    # NMOS SWITCHES: hold, steering to vint and dump to avdd
+    # Columns vhold, vint, xd, avdd; the xd column sits over a cascode xd column so their vias coincide.
+    switch_l = 0.45
+    switch_inner = INNER + 0.2
+    x_nmos_switches = -(END + 2 * switch_l + 1.5 * switch_inner)
+    nmos_switches = strip(cell, x_nmos_switches, y_nmos_switches, 1.0, switch_l,
+                          ["vhold", "vint", "xd", "avdd"], ["pd_h", "dn", "dnb"], switch_inner)
+    for x, net in nmos_switches["columns"]:
+        if net == "xd":
+            stub(cell, x, y_nmos_switches, y_xd)
+        elif net == "vhold":
+            stub(cell, x, y_nmos_switches, y_nmos_vias)
+        else:
+            rect(cell, METAL1, x - STRIPE / 2, y_nmos_vias, x + STRIPE / 2, y_nmos_switches)
+            stack(cell, x, y_nmos_vias)
+    xd_columns = [x for x, net in down_cascode["columns"] + nmos_switches["columns"] if net == "xd"]
+    hline(cell, METAL2, min(xd_columns), max(xd_columns), y_xd)
+
+    # GATE CHANNEL
+    # Gate straps run to the left edge, where the latch's drivers arrive.
+    x_edge = -down_width / 2
+    for x, y in zip(nmos_switches["gates"], (y_pd_h, y_dn, y_dnb)):
+        head = gate_head(cell, x, y_nmos_switches + 1.0, switch_l, +1)
+        rect(cell, METAL1, x - STRIPE / 2, head, x + STRIPE / 2, y)
+        via1(cell, x, y)
+        hline(cell, METAL2, x_edge, x, y)
+
+    # PMOS SWITCHES: dump to vss and steering to vint
+    # Columns vss, xu, vint; the vint column sits over the NMOS switches' vint column.
+    x_vint = column_of(nmos_switches, "vint")
+    pmos_switches_width = 2 * END + 2 * switch_l + switch_inner
+    x_pmos_switches = x_vint - pmos_switches_width + CONT_IN_ACTIV + CONT_SIZE / 2
+    pmos_switches = strip(cell, x_pmos_switches, y_pmos_switches, 1.0, switch_l,
+                          ["vss", "xu", "vint"], ["up", "upb"], switch_inner)
+    for x, y in zip(pmos_switches["gates"], (y_up, y_upb)):
+        head = gate_head(cell, x, y_pmos_switches, switch_l, -1)
+        rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, head)
+        via1(cell, x, y)
+        hline(cell, METAL2, x_edge, x, y)
+    for x, net in pmos_switches["columns"]:
+        if net == "xu":
+            stub(cell, x, y_pmos_switches + 1.0, y_xu)
+        else:
+            rect(cell, METAL1, x - STRIPE / 2, y_pmos_switches + 1.0, x + STRIPE / 2, y_pmos_vias)
+            stack(cell, x, y_pmos_vias)
+
+    # UP CASCODE, 13 fingers of 2u/0.5u
+    cascode_fingers = 13
+    up_cascode_width = 2 * END + cascode_fingers * 0.5 + (cascode_fingers - 1) * INNER
+    up_cascode_nets = ["yu" if index % 2 == 0 else "xu" for index in range(cascode_fingers + 1)]
+    up_cascode = mos(cell, -up_cascode_width / 2, y_up_cascode, 2.0, 0.5, up_cascode_nets,
+                     ["pcas"] * cascode_fingers)
+    y_pcas = gate_bar(cell, up_cascode, range(cascode_fingers), 0.5, -up_cascode_width / 2,
+                      up_cascode_width / 2, y_up_cascode + 2.0, +1)
+    for x, net in up_cascode["columns"]:
+        if net == "yu":
+            stub(cell, x, y_up_cascode + 2.0, y_yu_cascode)
+        else:
+            stub(cell, x, y_up_cascode, y_xu)
+    xu_columns = [x for x, net in up_cascode["columns"] + pmos_switches["columns"] if net == "xu"]
+    hline(cell, METAL2, min(xu_columns), max(xu_columns), y_xu)
+
+    # UP OUTPUT, 13 fingers of 2u/2u with a dummy at each end
+    # An odd row ends on avdd at one side and on yu at the other: each dummy takes its neighbour's net.
+    up_pattern = "D P P P P P P P P P P P P P D"
+    fingers = up_pattern.split()
+    up_nets = ["avdd"] + ["avdd" if index % 2 == 0 else "yu" for index in range(len(fingers) - 1)] + ["yu"]
+    up_width = 2 * END + len(fingers) * 2.0 + (len(fingers) - 1) * INNER
+    up = mos(cell, -up_width / 2, y_up_out, 2.0, 2.0, up_nets, fingers)
+    real = [index for index, finger in enumerate(fingers) if finger != "D"]
+    y_vg = gate_bar(cell, up, real, 2.0, -up_width / 2, up_width / 2, y_up_out + 2.0, +1)
+    for index in (0, len(fingers) - 1):
+        dummy_tie(cell, up, index, 2.0, y_up_out, -1)
+    for x, net in up["columns"]:
+        if net == "avdd":
+            rect(cell, METAL1, x - STRIPE / 2, y_up_out + 2.0, x + STRIPE / 2, y_well_tie + well_tie_height / 2)
+        else:
+            stub(cell, x, y_up_out, y_yu_out)
+    yu_columns = [x for x, net in up["columns"] + up_cascode["columns"] if net == "yu"]
+    pair_strap(cell, min(yu_columns), max(yu_columns), y_yu_cascode, y_yu_out)
+
+    # TIES
+    tap(cell, -down_width / 2, down_width / 2, y_substrate, tie_height, substrate=True)
+    tap(cell, -up_width / 2, up_width / 2, y_well_tie, well_tie_height, substrate=False)
+
+    # SPINES, Metal3: vint between the switch rows, the dumps to their supplies
+    vline(cell, METAL3, x_vint, y_nmos_vias, y_pmos_vias)
+    x_avdd = column_of(nmos_switches, "avdd")
+    vline(cell, METAL3, x_avdd, y_nmos_vias, y_well_tie + well_tie_height / 2)
+    stack(cell, x_avdd, y_well_tie + well_tie_height / 2)
+    x_vss = column_of(pmos_switches, "vss")
+    vline(cell, METAL3, x_vss, y_substrate + tie_height / 2, y_pmos_vias)
+    stack(cell, x_vss, y_substrate + tie_height / 2)
+    hline(cell, METAL2, x_edge, column_of(nmos_switches, "vhold"), y_nmos_vias)
+
+    # WELL, IMPLANT AND THICK OXIDE
+    rect(cell, PSD, -up_width / 2 - PSD_AROUND_PMOS, y_pmos_switches - PSD_AROUND_PMOS,
+         up_width / 2 + PSD_AROUND_PMOS, y_up_out + 2.0 + PSD_AROUND_PMOS)
+    rect(cell, NWELL, -up_width / 2 - NWELL_AROUND_ACTIV, y_pmos_switches - NWELL_AROUND_ACTIV,
+         up_width / 2 + NWELL_AROUND_ACTIV, y_well_tie + well_tie_height + NWELL_AROUND_ACTIV)
+    rect(cell, THICKGATEOX, -down_width / 2 - BAR_OVERHANG - TGO_AROUND_ACTIV, y_substrate - TGO_AROUND_ACTIV,
+         down_width / 2 + BAR_OVERHANG + TGO_AROUND_ACTIV, y_well_tie + well_tie_height + TGO_AROUND_ACTIV)
+
+    # PORTS
+    x_port = x_edge + 0.5
+    port(cell, METAL1, "avdd", 0, y_well_tie + well_tie_height / 2)
+    port(cell, METAL1, "vss", 0, y_substrate + tie_height / 2)
+    port(cell, METAL2, "vg", -up_width / 2 - BAR_CONTACT, y_vg)
+    port(cell, METAL2, "pcas", -up_cascode_width / 2 - BAR_CONTACT, y_pcas)
+    port(cell, METAL2, "ncas", -down_cascode_width / 2 - BAR_CONTACT, y_ncas)
+    port(cell, METAL2, "ngd", -down_width / 2 - BAR_CONTACT, y_ngd)
+    port(cell, METAL3, "vint", x_vint, (y_dnb + y_up) / 2)
+    port(cell, METAL2, "vhold", x_port, y_nmos_vias)
+    for name, y in (("pd_h", y_pd_h), ("dn", y_dn), ("dnb", y_dnb), ("up", y_up), ("upb", y_upb)):
+        port(cell, METAL2, name, x_port, y)
+    # pdb_h has no device in the core; its pin is a lone piece of Metal2 beside pd_h's
+    y_pdb_h = (y_nmos_vias + y_pd_h) / 2
+    hline(cell, METAL2, x_edge, x_edge + 1.0, y_pdb_h)
+    port(cell, METAL2, "pdb_h", x_port, y_pdb_h)
+    return cell
+
+
 # PNG VIEW
 # A plain raster of the drawn rectangles, so the view needs nothing beyond the standard library.
 COLOURS = [
@@ -379,7 +622,7 @@ def write_png(cell, path, scale=30):
 
 def main(out_dir="build/gds", png_dir="layout"):
     Path(out_dir).mkdir(parents=True, exist_ok=True)
-    for build in (cmp,):
+    for build in (cmp, intcore):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
