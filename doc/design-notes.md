@@ -66,3 +66,30 @@ The comparator is drawn by `layout/core.py` (`make layout`, gdstk from PyPI) as 
 - **Systematic offset from the channel straps.** With the straps ordered avdd, xn, xp, tail from the latch up, the 30 extracted samples averaged -6.3 mV (sigma 4.0 mV) against 0.28 mV on the schematic. The extracted netlist showed why: xp coupled 1.42 fF to tail and xn only 0.31 fF, while xn had 1.71 fF to avdd and xp 0.58 fF. tail moves when the clock falls, so it pushed charge into xp alone. Fix: the order avdd, xp, tail, xn, avdd from the latch up, with the xn and xp straps equally long (xp to tail 1.52 fF, xn to tail 1.60 fF, both about 1.75 fF to avdd). A one-off nominal run of the bench (no mismatch) then gave 1.9 mV extracted and -0.02 mV on the schematic. The rest comes from the op and on wires, which cross in Metal1 at two heights. The row's figure is the sigma about the mean, so this part does not enter it.
 - **Latency grows by 0.4 ns when extracted.** The 26 fF of wiring, mostly on op, on and the straps, adds about 0.4 ns to the schematic's 2.27 ns at tt. This is still well inside the 4 ns planned at typical.
 - The planted layout fault (`tests/faults/avdd_spine_via.patch`) drops the via stack where the avdd spine meets the well tie. signoff's faults check catches it in LVS because the five avdd-sourced PMOS lose their avdd.
+
+## Integrator core layout
+
+The integrator core is drawn by `intcore()` in `layout/core.py` (`make layout`) as 50.24 x 25.33 um (1273 um2 as signoff measures it). From the bottom up it holds a substrate tie along the whole width, the down output row, the down cascode row, the NMOS switch strip, a channel of gate straps, the PMOS switch strip, the up cascode row, the up output row and the well tie.
+
+- The output rows are written as patterns with a dummy at each end: `D N N N N N N N N N N N N N N N N N N D` (18 fingers of 2u/2u) and `D P P P P P P P P P P P P P D` (13 fingers of 2u/2u). The up row has an odd count, so it ends on avdd at one side and on yu at the other. Each dummy takes the net of the column beside it (all terminals on vss, avdd or yu), and LVS drops shorted dummies, so `cells/intcore.spice` needed no change.
+- The cascodes (18 and 13 fingers of 2u/0.5u) sit between the output rows and the switches, centred on them, without dummies, since a cascode's mismatch barely moves the output current.
+- The gates of each row join in a poly bar beyond the Activ edge, contacted past both row ends and strapped in Metal2. Source and drain stubs cross the bar in Metal1, so no gate contact stands between two columns. On the 0.5 um cascodes a contact there would sit exactly at the 0.18 um Metal1 space.
+- yd and yu each join two rows of different finger pitch. An output via and a cascode via could land 0.36 um apart, which leaves 0.05 um between their Metal1 pads. Each of these straps is therefore wide enough for two rows of vias, one per device.
+- The switches use a 0.58 um column between gates, wider than the mirror rows' 0.38 um, so each gate contact clears the next column's stub. The NMOS strip reads vhold, pd_h, vint, dn, xd, dnb, avdd. Its xd column lies over a cascode xd column, so both vias land on one spot. The PMOS strip reads vss, up, xu, upb, vint.
+- vint is one Metal3 spine between the two strips' vint columns. The dumps reach their supplies on Metal3 spines, avdd from the NMOS strip up to the well tie and vss from the PMOS strip down to the substrate tie. The five switch gate straps and vhold run to the left edge, where the latch's drivers will arrive.
+- pdb_h has no device in the core. Its pin is a lone piece of Metal2, and LVS matches it as an unconnected port.
+- The estimated 40 fF wire load on vint is gone from `cells/intcore.spice`. The core's own vint wiring is now extracted (1.1 fF). Nothing estimates the vint wiring between blocks (cint, both comparators, the core) any more. `signoff/masvif.toml` still simulates the core's schematic, so the whole-circuit runs and the C_eff deck now see vint without that 40 fF.
+
+Figures are from `signoff run signoff/intcore.toml` on commit dd31706 (SIGNOFF PASS) unless a row names another source. The headroom bench is a DC sweep, so the wiring capacitance does not enter it. The extracted junction areas move its figures only in the fifth decimal place.
+
+| result | extracted | schematic |
+|---|---|---|
+| DRC (kit's KLayout deck) | no violation | |
+| LVS (netgen) | 9 devices and 14 ports match | |
+| wiring capacitance | 93.4 fF (vint 1.1 fF) | |
+| farthest N+ from a substrate tie | 10.05 um (one-off script over the GDS; LU.b allows 20 um) | |
+| headroom.shift_pct, tt / slow / fast | 0.116 / 0.167 / 0.127 % | 0.116 / 0.167 / 0.127 % (`signoff sim signoff/intcore.toml headroom --corner C --schematic`) |
+| headroom.range_pct, tt / slow / fast | 0.246 / 0.248 / 0.697 % | 0.246 / 0.248 / 0.697 % |
+
+- No DRC or LVS failure was met. The first run of each passed, since the rule values above were worked out before drawing. A placement slip was caught by reading the coordinates before that run. The end column of a strip sits 0.15 um from the Activ edge, not half a column from the gate, so the first offsets put the NMOS xd column 0.1 um off the cascode's and the PMOS vint column 0.2 um off the NMOS one. Fix: the strips' offsets are computed from the end-column position.
+- The headroom bench now `.include`s lsup_fs, bias, vi and mirror from `cells/`, because the core's configuration lists intcore alone. `signoff sim signoff/masvif.toml headroom --corner tt`, where those are listed cells, still runs and gives the same figures (shift_pct 0.11586 %).
