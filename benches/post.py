@@ -47,8 +47,13 @@ def lin(folder):
 
 def wake(folder):
     release = 1e-6
+    # the cascode levels that vi and the mirrors take from the bias
+    time, (current, pcas, ncas) = measure.read_table(folder / "wake_up.dat", 3)
+    measure.emit("t_pcas_us", measure.settle_time(time, pcas, release, 0.01) * 1e6)
+    measure.emit("t_ncas_us", measure.settle_time(time, ncas, release, 0.01) * 1e6)
+
     for name in ("up", "dn"):
-        time, (current,) = measure.read_table(folder / f"wake_{name}.dat", 1)
+        time, (current, *_) = measure.read_table(folder / f"wake_{name}.dat", 3 if name == "up" else 1)
         final = current[-1]
         if final <= 0:
             raise measure.MeasureError(f"{name} current does not flow into its output")

@@ -27,7 +27,7 @@ Vdnb dnb 0 {vdd}
 set num_threads=1
 tran 2n 5u
 let iup = i(Vint)
-wrdata wake_up.dat iup
+wrdata wake_up.dat iup v(pcas) v(ncas)
 let va = v(avdd)[0]
 alter Vup dc = 0
 alter Vupb dc = $&va

@@ -8,6 +8,7 @@ Xmir avdd vss vg pcas ncas ngd pd_h pdb_h mirror
 * INTEGRATOR
 Xcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
 Xcint vint vss cint
+Cwint vint vss 30f                          ; estimated wire of vint between core, cint and comparators
 
 * WINDOW
 Xlad vref vss vh vhold vl sel0_h sel0b_h sel1_h sel1b_h sel2_h sel2b_h sel3_h sel3b_h ladder

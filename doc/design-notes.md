@@ -93,3 +93,7 @@ Figures are from `signoff run signoff/intcore.toml` on commit dd31706 (SIGNOFF P
 
 - No DRC or LVS failure was met. The first run of each passed, since the rule values above were worked out before drawing. A placement slip was caught by reading the coordinates before that run. The end column of a strip sits 0.15 um from the Activ edge, not half a column from the gate, so the first offsets put the NMOS xd column 0.1 um off the cascode's and the PMOS vint column 0.2 um off the NMOS one. Fix: the strips' offsets are computed from the end-column position.
 - The headroom bench now `.include`s lsup_fs, bias, vi and mirror from `cells/`, because the core's configuration lists intcore alone. `signoff sim signoff/masvif.toml headroom --corner tt`, where those are listed cells, still runs and gives the same figures (shift_pct 0.11586 %).
+
+## Simulator, second round
+
+- **Timestep too small at the first top turn.** With the chosen constants, the 1.3 V periods run stopped at 0.839 us, the first top turn after wake, with "timestep too small ... trouble with node clk" (and once at clk_g while the bench clock came through 1 kohm). The failure repeats exactly on the same deck. In one-off runs of that deck to 1 us: `cshunt=1e-15` passed, a 0.5 ns print step passed (11 % slower), dropping `rshunt` left the power-down operating point unsolved. Fix: 1 fF a node (`cshunt=1e-15`) in every configuration, the least wiring any net has; the bench clock driver now takes the pulse source directly, since the driver itself is the clock's source impedance. The cause inside the turn is not found.
