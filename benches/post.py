@@ -73,7 +73,7 @@ def pulse_edges(time, pulse):
 
 
 def whole(folder):
-    release = 0.5e-6
+    release = 0.2e-6
     time, (pulse, hip, lop, vint, supply, vl, direction) = measure.read_table(folder / "whole.dat", 7)
     edges = pulse_edges(time, pulse)
     edges = edges[edges > release]

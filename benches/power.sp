@@ -22,7 +22,7 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 4.5u
+tran 1n 3.4u
 let pa = -v(avdd) * i(Vdd)
 let pdv = -v(dvdd) * i(Vdv)
 wrdata power.dat v(pulse) pa pdv
