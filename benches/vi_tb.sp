@@ -21,6 +21,10 @@ ipc pcas 0 1u
 xpc pcas pcas avb avb sg13_hv_pmos w=1u l=10u
 inc avb ncas 1u
 xnc ncas ncas 0 0 sg13_hv_nmos w=1u l=10u
+* power-down switches as in the bias cell
+xnbpd nbias pd_h 0 0 sg13_hv_nmos w=1u l=0.5u
+xpcpd pcas pdb_h avb avb sg13_hv_pmos w=0.5u l=0.5u
+xncpd ncas pd_h 0 0 sg13_hv_nmos w=0.5u l=0.5u
 
 * VG LOAD
 xload dload vg avl avl sg13_hv_pmos w=34u l=2u ng=17
@@ -32,7 +36,7 @@ xdut avdd 0 vin vref vg vr vr nbias pcas ncas pd_h pdb_h vi
 
 .control
 set num_threads=1
-save vg vr avdd src pdb_h i(vavdd) i(vrefsrc) i(vdload)
+save vg vr vin avdd src pdb_h i(vavdd) i(vrefsrc) i(vdload)
 
 * POWER-DOWN
 op
@@ -60,6 +64,13 @@ echo i_r_1v4_ua = $&ir14
 echo i_r_1v5_ua = $&ir15
 echo i_ota_1v3_ua = $&iota13
 echo i_ota_1v5_ua = $&iota15
+
+* input-referred offset
+let vos = (v(vr) - v(vin))*1000
+let vos15 = vos[8]
+let vos13 = vos[0]
+echo vos_mv = $&vos15
+echo vos_1v3_mv = $&vos13
 
 * best-fit lines over the nine inputs
 let x = v(src)

@@ -12,4 +12,6 @@ XNm xm ngd vss vss sg13_hv_nmos w=14u l=2u ng=7
 
 * POWER-DOWN
 XNpd ngd pd_h vss vss sg13_hv_nmos w=1u l=0.5u              ; ties the down gates off
+XPpdy ym pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u          ; levels between two off devices
+XNpdx xm pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 .ends mirror
