@@ -62,8 +62,9 @@ Attempts, each the vi bench at tt with 30 samples (`signoff sim signoff/masvif.t
 In power-down these nodes sat between two devices that were both off: s1, s2, f1, f2 (tails off, pair, sinks and cascodes off), c1, c2 (load and its cascode), dp0 (MP0 and MC0), nbc (the stacked cascode-bias sinks), ncl and nsr (the new replica), nsw (the sink source switch), and in the mirror ym (XPm and XPmc) and xm (XNmc and XNm).
 
 - Each now has a small switch: NMOS to vss on pd_h for s1, s2, f1, f2, nbc, ncl, nsr and xm; PMOS to avdd on pdb_h for c1, c2, dp0 and ym. The sink source switch is gone and the sinks return to vss, since its node floated and nbias is held at vss in power-down by the bias. The vi bench now holds its ideal nbias, pcas and ncas off in power-down as the bias does.
-- These switches move neither the offset (0.00 mV with mismatch on them alone) nor the wake.
-- One-off op decks of the whole circuit in power-down without rshunt: with these cells and intcore as it is, the op fails at tt (gmin and source stepping) and converges at ss and ff; with two more switches in a scratch copy of intcore (yu to avdd, yd to vss), it converges at all three. intcore's yu and yd are the nodes that still need a level.
+- The switches add nothing to the offset (0.00 mV with mismatch on them alone); the wake at slow reads 0.66 us with them.
+- One-off op decks of the whole circuit in power-down without rshunt: with these cells and intcore as it is, the op fails at tt (gmin and source stepping), and converges with the ss models at 27 C and at fast; with two more switches in a scratch copy of intcore (yu to avdd, yd to vss), it converges in all three. intcore's yu and yd are the nodes that still need a level.
+- Without rshunt (a development copy of the configuration): the pd bench at fast reads 0.231 uA (avdd 0.017, dvdd 0.214), with no failed operating point in its log; the CI run with rshunt read 0.234 uA. That bench starts awake, so its operating point is not the power-down one. The wake bench, which starts in power-down, reads 0.65, 0.46 and 0.54 us at slow, tt and fast without rshunt, as with it.
 
 ## Comparator
 
