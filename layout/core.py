@@ -345,6 +345,263 @@ def cmp():
     return cell
 
 
+# RS LATCH
+# One row of gates: vss tie, NMOS, a routing band, PMOS, well tie. Each gate is a list of
+# slots, a diffusion column ("D", PMOS net, NMOS net), a gate line ("G", PMOS, NMOS) with each
+# device as (gate net, w, l) or None, or a diffusion break ("B",). Nets between gates run
+# as Metal3 straps on the band's levels, reached by a via stack on a gate contact or on a
+# drain column.
+LATCH_SIDE = 0.24         # gate edge to column centre: Cnt.f with 0.05 to spare, half a contact
+LATCH_EDGE = CONT_IN_ACTIV + CONT_SIZE / 2   # column centre to the Activ end
+LATCH_BREAK = 0.6         # column to column across a diffusion break
+LEVEL_PITCH = 0.5         # Metal3 straps in the band
+LEVEL_MARGIN = 0.45       # lowest and highest level from the Activ rows: Cnt.e
+BAND_LEVELS = 12
+STACK_HEIGHT = 0.62       # Metal2 under a via stack, 0.24 wide: M2.d area
+STRIPE_MIN = 0.45         # a short source or drain stripe still meets M1.d
+
+
+def inverter(a, y, wn, wp):
+    return [("D", "avdd", "vss"), ("G", (a, wp, 0.4), (a, wn, 0.45)), ("D", y, y)]
+
+
+def nor2(a, b, y, wn, wp, name):
+    return [("D", "avdd", y), ("G", (b, wp, 0.4), (b, wn, 0.45)), ("D", f"{name}.pm", "vss"),
+            ("G", (a, wp, 0.4), (a, wn, 0.45)), ("D", y, y)]
+
+
+def nor3(a, b, c, y, wn, wp, name):
+    return [("D", "avdd", "vss"), ("G", (c, wp, 0.4), (c, wn, 0.45)), ("D", f"{name}.pm2", y),
+            ("G", (b, wp, 0.4), (b, wn, 0.45)), ("D", f"{name}.pm1", "vss"),
+            ("G", (a, wp, 0.4), (a, wn, 0.45)), ("D", y, y)]
+
+
+def nand2(a, b, y, wn, wp, name):
+    return [("D", y, "vss"), ("G", (b, wp, 0.4), (b, wn, 0.45)), ("D", "avdd", f"{name}.nm"),
+            ("G", (a, wp, 0.4), (a, wn, 0.45)), ("D", y, y)]
+
+
+def c2mos_latch(d, en, enb, rst, x, o, name, reset_to_one):
+    """C2MOS stage, reset, output inverter, then the long keeper behind a diffusion break."""
+    reset = ((rst, 0.6, 0.4), None) if reset_to_one else (None, (rst, 0.3, 0.45))
+    return [("D", "avdd", "vss"), ("G", (d, 0.6, 0.4), (d, 0.3, 0.45)),
+            ("D", f"{name}.pm", f"{name}.nm"), ("G", (enb, 0.3, 0.4), (en, 0.3, 0.45)),
+            ("D", x, x), ("G",) + reset, ("D", "avdd", "vss"),
+            ("G", (x, 0.6, 0.4), (x, 0.3, 0.45)), ("D", o, o), ("B",),
+            ("D", "avdd", "vss"), ("G", (o, 0.3, 1.5), (o, 0.3, 6.0)), ("D", x, x)]
+
+
+def via_stack(cell, x, y):
+    """Via1 and via2 on Metal1 already drawn at (x, y), up to a Metal3 strap."""
+    box(cell, VIA1, x, y, VIA_SIZE)
+    box(cell, METAL2, x, y, METAL_WIDTH, STACK_HEIGHT)
+    box(cell, VIA2, x, y, VIA_SIZE)
+
+
+def gate_row(cell, x, slots, rows, levels, points):
+    """Draw one gate's slots from x; record each strap point by net; return the next free x."""
+    y_n, y_p, y_vss, y_avdd, level_y = rows
+    positions = []
+    for slot in slots:
+        if slot[0] == "G":
+            half = max(device[2] for device in slot[1:] if device) / 2 + LATCH_SIDE
+            positions.append(x + half)
+            x += 2 * half
+        elif slot[0] == "B":
+            x += LATCH_BREAK
+            positions.append(None)
+        else:
+            positions.append(x)
+
+    def level(net, lowest):
+        choices = levels[net]
+        return level_y(choices[0] if lowest else choices[-1])
+
+    def connect(net, column_x, y):
+        via_stack(cell, column_x, y)
+        points.setdefault((net, y), []).append(column_x)
+
+    # DEVICES AND GATE CONTACTS
+    widths = {}
+    for index, slot in enumerate(slots):
+        if slot[0] != "G":
+            continue
+        gate_x = positions[index]
+        left, right = positions[index - 1], positions[index + 1]
+        pmos, nmos = slot[1], slot[2]
+        for device, is_p in ((pmos, True), (nmos, False)):
+            if not device:
+                continue
+            net, w, l = device
+            y0, y1 = (y_p, y_p + w) if is_p else (y_n - w, y_n)
+            rect(cell, ACTIV, left - LATCH_EDGE, y0, right + LATCH_EDGE, y1)
+            for column in (index - 1, index + 1):
+                key = (column, is_p)
+                widths[key] = max(widths.get(key, 0), w)
+            rect(cell, GATPOLY, gate_x - l / 2, y0 - GATE_ENDCAP, gate_x + l / 2, y1 + GATE_ENDCAP)
+        if pmos and nmos and pmos[0] == nmos[0]:
+            pads = [(pmos[0], level(pmos[0], True))]
+            rect(cell, GATPOLY, gate_x - min(pmos[2], nmos[2]) / 2, y_n,
+                 gate_x + min(pmos[2], nmos[2]) / 2, y_p)
+        else:
+            pads = []
+            if pmos:
+                pads.append((pmos[0], level(pmos[0], False)))
+                rect(cell, GATPOLY, gate_x - pmos[2] / 2, pads[-1][1], gate_x + pmos[2] / 2, y_p)
+            if nmos:
+                pads.append((nmos[0], level(nmos[0], True)))
+                rect(cell, GATPOLY, gate_x - nmos[2] / 2, y_n, gate_x + nmos[2] / 2, pads[-1][1])
+        for net, y in pads:
+            box(cell, GATPOLY, gate_x, y, CONT_SIZE + 2 * CONT_IN_POLY)
+            box(cell, CONT, gate_x, y, CONT_SIZE)
+            box(cell, METAL1, gate_x, y, PAD)
+            connect(net, gate_x, y)
+
+    # DIFFUSION COLUMNS
+    for index, slot in enumerate(slots):
+        if slot[0] != "D":
+            continue
+        column_x = positions[index]
+        p_net, n_net = slot[1], slot[2]
+        w_p, w_n = widths.get((index, True), 0), widths.get((index, False), 0)
+        if w_p:
+            contacts(cell, column_x, y_p + CONT_IN_ACTIV, y_p + w_p - CONT_IN_ACTIV)
+        if w_n:
+            contacts(cell, column_x, y_n - w_n + CONT_IN_ACTIV, y_n - CONT_IN_ACTIV)
+
+        def stripe(y0, y1):
+            rect(cell, METAL1, column_x - STRIPE / 2, y0, column_x + STRIPE / 2, y1)
+
+        if p_net == "avdd":
+            stripe(y_p, y_avdd)
+        if n_net == "vss":
+            stripe(y_n, y_vss)
+        if p_net == n_net:
+            stripe(y_n - w_n, y_p + w_p)
+            for choice in levels.get(p_net, ()):
+                connect(p_net, column_x, level_y(choice))
+            continue
+        for net, is_p, w in ((p_net, True, w_p), (n_net, False, w_n)):
+            if net in ("avdd", "vss"):
+                continue
+            y_activ = y_p if is_p else y_n
+            outward = 1 if is_p else -1
+            if net in levels:
+                y = level(net, not is_p)
+                stripe(y_activ + outward * w, y - outward * (VIA_SIZE / 2 + 0.055))
+                connect(net, column_x, y)
+            else:
+                stripe(y_activ, y_activ + outward * max(w, STRIPE_MIN))
+    return x
+
+
+def rslatch():
+    cell = gdstk.Cell("rslatch")
+
+    # ROWS, bottom up
+    # The band between the NMOS and PMOS rows holds twelve Metal3 levels. A split gate
+    # line (the C2MOS clock pair) takes its NMOS net on a lower level than its PMOS net.
+    tie_height = 0.5
+    y_vss = tie_height / 2
+    y_n = tie_height + 0.6 + 0.9                # NMOS Activ tops; the widest NMOS is 0.9
+    y_p = y_n + 2 * LEVEL_MARGIN + (BAND_LEVELS - 1) * LEVEL_PITCH
+    y_well_tie = y_p + 1.2 + 1.0                # the widest PMOS is 1.2
+    y_avdd = y_well_tie + 0.5
+
+    def level_y(index):
+        return snap(y_n + LEVEL_MARGIN + index * LEVEL_PITCH)
+
+    # LEVELS, by net
+    # ckb runs twice, below and above ck, so that either phase reaches a split gate
+    # from the side it needs. Nets whose straps never overlap share a level.
+    levels = {
+        "ckb": (0, 4), "pd_h": (1,), "ck": (2,), "pdb": (5,), "q": (7,), "qb": (8,),
+        "clk_h": (9,), "e": (10,), "eb": (11,),
+        "nhi": (3,), "hip": (3,), "x1": (3,), "f1b": (3,), "x4": (3,), "f2b": (3,),
+        "x6": (3,), "f3b": (3,), "x8": (3,), "f4b": (3,), "x10": (3,), "f5b": (3,),
+        "nlo": (6,), "lop": (6,), "o1": (6,), "f1": (6,), "o4": (6,), "f2": (6,),
+        "o6": (6,), "f3": (6,), "o8": (6,), "f4": (6,), "o10": (6,), "f5": (6,),
+        "upb": (9,), "ndn": (10,), "dn": (11,),
+    }
+
+    # FLOORPLAN, left to right
+    # Clock phases and power-down inverse, comparator clock steering, set-reset latch, the
+    # dead-time chain (its first two latches form the turn register), switch drivers.
+    chain = [("q", "x1", "o1"), ("x1", "e", "eb"), ("e", "f1b", "f1"), ("f1b", "x4", "o4"),
+             ("x4", "f2b", "f2"), ("f2b", "x6", "o6"), ("x6", "f3b", "f3"), ("f3b", "x8", "o8"),
+             ("x8", "f4b", "f4"), ("f4b", "x10", "o10"), ("x10", "f5b", "f5")]
+    gates = [
+        ("Xipd", inverter("pd_h", "pdb", 0.3, 0.6)),
+        ("Xck1", inverter("clk_h", "ckb", 0.3, 0.3)),
+        ("Xck2", inverter("ckb", "ck", 0.3, 0.3)),
+        ("Xst1", nor3("clk_h", "e", "pd_h", "nhi", 0.3, 0.6, "st1")),
+        ("Xst2", inverter("nhi", "clk_hi", 0.3, 0.9)),
+        ("Xst3", nor3("clk_h", "eb", "pd_h", "nlo", 0.3, 0.6, "st3")),
+        ("Xst4", inverter("nlo", "clk_lo", 0.3, 0.9)),
+        ("Xsr1", nor2("hip", "q", "qb", 0.3, 0.6, "sr1")),
+        ("Xsr2", nor3("qb", "lop", "pd_h", "q", 0.3, 1.0, "sr2")),
+    ]
+    for number, (d, x, o) in enumerate(chain, start=1):
+        odd = number % 2 == 1
+        en, enb, rst = ("ckb", "ck", "pdb") if odd else ("ck", "ckb", "pd_h")
+        gates.append((f"Xl{number}", c2mos_latch(d, en, enb, rst, x, o, f"l{number}", odd)))
+    gates += [
+        ("Xup1", nand2("qb", "f5b", "upb", 0.9, 1.2, "up1")),
+        ("Xup2", inverter("upb", "up", 0.45, 1.2)),
+        ("Xdn0", nand2("q", "f5", "ndn", 0.6, 0.6, "dn0")),
+        ("Xdn1", inverter("ndn", "dn", 0.45, 1.2)),
+        ("Xdn2", inverter("dn", "dnb", 0.45, 1.2)),
+        ("Xdir", inverter("qb", "dir_h", 0.3, 0.6)),
+    ]
+
+    rows = (y_n, y_p, y_vss, y_avdd, level_y)
+    points = {}
+    starts = {}
+    x = 0.0
+    for name, slots in gates:
+        starts[name] = x
+        x = gate_row(cell, x, slots, rows, levels, points) + LATCH_BREAK
+    right = x - LATCH_BREAK
+
+    # STRAPS, Metal3
+    # A strap with a single via stack (an input port) is drawn 0.7 um long to meet the area rule.
+    for (net, y), xs in points.items():
+        x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+        if x1 - x0 < 0.7:
+            x0, x1 = (x0 + x1) / 2 - 0.35, (x0 + x1) / 2 + 0.35
+        rect(cell, METAL3, x0, y - METAL_WIDTH / 2, x1, y + METAL_WIDTH / 2)
+
+    # TIES
+    left = -LATCH_EDGE - 0.2
+    edge = right + LATCH_EDGE + 0.2
+    tap(cell, left, edge, 0.0, tie_height, substrate=True)
+    tap(cell, left, edge, y_well_tie, 1.0, substrate=False)
+
+    # WELL, IMPLANT AND THICK OXIDE
+    rect(cell, PSD, left - PSD_AROUND_PMOS, y_p - PSD_AROUND_PMOS, edge + PSD_AROUND_PMOS,
+         y_p + 1.2 + PSD_AROUND_PMOS)
+    rect(cell, NWELL, left - NWELL_AROUND_ACTIV, y_p - NWELL_AROUND_ACTIV,
+         edge + NWELL_AROUND_ACTIV, y_well_tie + 1.0 + NWELL_AROUND_ACTIV)
+    rect(cell, THICKGATEOX, left - TGO_AROUND_ACTIV, -TGO_AROUND_ACTIV,
+         edge + TGO_AROUND_ACTIV, y_well_tie + 1.0 + TGO_AROUND_ACTIV)
+
+    # PORTS
+    def strap_port(net):
+        (y, xs), = [(y, xs) for (name, y), xs in points.items() if name == net][:1]
+        port(cell, METAL3, net, (min(xs) + max(xs)) / 2 if len(xs) > 1 else xs[0], y)
+
+    port(cell, METAL1, "avdd", right / 2, y_avdd)
+    port(cell, METAL1, "vss", right / 2, y_vss)
+    for net in ("hip", "lop", "clk_h", "pd_h", "upb", "dn"):
+        strap_port(net)
+    mid = (y_n + y_p) / 2
+    for name, net in (("Xup2", "up"), ("Xdn2", "dnb"), ("Xdir", "dir_h"), ("Xst2", "clk_hi"),
+                      ("Xst4", "clk_lo")):
+        output = starts[name] + 2 * (0.45 / 2 + LATCH_SIDE)
+        port(cell, METAL1, net, output, mid)
+    return cell
+
+
 # PNG VIEW
 # A plain raster of the drawn rectangles, so the view needs nothing beyond the standard library.
 COLOURS = [
@@ -379,7 +636,7 @@ def write_png(cell, path, scale=30):
 
 def main(out_dir="build/gds", png_dir="layout"):
     Path(out_dir).mkdir(parents=True, exist_ok=True)
-    for build in (cmp,):
+    for build in (cmp, rslatch):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
