@@ -356,7 +356,7 @@ LATCH_EDGE = CONT_IN_ACTIV + CONT_SIZE / 2   # column centre to the Activ end
 LATCH_BREAK = 0.6         # column to column across a diffusion break
 LEVEL_PITCH = 0.5         # Metal3 straps in the band
 LEVEL_MARGIN = 0.45       # lowest and highest level from the Activ rows: Cnt.e
-BAND_LEVELS = 12
+BAND_LEVELS = 16
 STACK_HEIGHT = 0.62       # Metal2 under a via stack, 0.24 wide: M2.d area
 STRIPE_MIN = 0.45         # a short source or drain stripe still meets M1.d
 
@@ -404,7 +404,8 @@ def gate_row(cell, x, slots, rows, levels, points):
     positions = []
     for slot in slots:
         if slot[0] == "G":
-            half = max(device[2] for device in slot[1:] if device) / 2 + LATCH_SIDE
+            # never under the NMOS pitch, so via stacks on neighbouring columns keep M2.b
+            half = max([0.45] + [device[2] for device in slot[1:] if device]) / 2 + LATCH_SIDE
             positions.append(x + half)
             x += 2 * half
         elif slot[0] == "B":
@@ -499,7 +500,7 @@ def rslatch():
     cell = gdstk.Cell("rslatch")
 
     # ROWS, bottom up
-    # The band between the NMOS and PMOS rows holds twelve Metal3 levels. A split gate
+    # The band between the NMOS and PMOS rows holds sixteen Metal3 levels. A split gate
     # line (the C2MOS clock pair) takes its NMOS net on a lower level than its PMOS net.
     tie_height = 0.5
     y_vss = tie_height / 2
@@ -512,17 +513,19 @@ def rslatch():
         return snap(y_n + LEVEL_MARGIN + index * LEVEL_PITCH)
 
     # LEVELS, by net
-    # ckb runs twice, below and above ck, so that either phase reaches a split gate
-    # from the side it needs. Nets whose straps never overlap share a level.
+    # ckb runs twice, below and above ck, so that either phase reaches a split gate from
+    # the side it needs. Along the latches the clock straps keep two free levels on each
+    # side: every femtofarad on them is charged at 50 MHz. Nets whose straps never overlap
+    # share a level.
+    chain_x = ("x1", "f1b", "x4", "f2b", "x6", "f3b", "x8", "f4b", "x10", "f5b")
+    chain_o = ("o1", "f1", "o4", "f2", "o6", "f3", "o8", "f4", "o10", "f5")
     levels = {
-        "ckb": (0, 4), "pd_h": (1,), "ck": (2,), "pdb": (5,), "q": (7,), "qb": (8,),
-        "clk_h": (9,), "e": (10,), "eb": (11,),
-        "nhi": (3,), "hip": (3,), "x1": (3,), "f1b": (3,), "x4": (3,), "f2b": (3,),
-        "x6": (3,), "f3b": (3,), "x8": (3,), "f4b": (3,), "x10": (3,), "f5b": (3,),
-        "nlo": (6,), "lop": (6,), "o1": (6,), "f1": (6,), "o4": (6,), "f2": (6,),
-        "o6": (6,), "f3": (6,), "o8": (6,), "f4": (6,), "o10": (6,), "f5": (6,),
-        "upb": (9,), "ndn": (10,), "dn": (11,),
+        "ckb": (0, 6), "nhi": (1,), "hip": (1,), "nlo": (2,), "lop": (2,), "ck": (3,),
+        "clk_h": (4,), "upb": (4,), "ndn": (5,), "dn": (7,), "pd_h": (8,), "pdb": (9,),
+        "q": (12,), "qb": (13,), "e": (14,), "eb": (15,),
     }
+    levels.update({net: (10,) for net in chain_x})
+    levels.update({net: (11,) for net in chain_o})
 
     # FLOORPLAN, left to right
     # Clock phases and power-down inverse, comparator clock steering, set-reset latch, the
