@@ -590,13 +590,14 @@ def rslatch():
 
     # PORTS
     def strap_port(net):
-        (y, xs), = [(y, xs) for (name, y), xs in points.items() if name == net][:1]
-        port(cell, METAL3, net, (min(xs) + max(xs)) / 2 if len(xs) > 1 else xs[0], y)
+        (y, xs), = [(y, xs) for (name, y), xs in points.items() if name == net]
+        port(cell, METAL3, net, (min(xs) + max(xs)) / 2, y)
 
     port(cell, METAL1, "avdd", right / 2, y_avdd)
     port(cell, METAL1, "vss", right / 2, y_vss)
     for net in ("hip", "lop", "clk_h", "pd_h", "upb", "dn"):
         strap_port(net)
+    # outputs on an inverter's drain column, halfway up the band
     mid = (y_n + y_p) / 2
     for name, net in (("Xup2", "up"), ("Xdn2", "dnb"), ("Xdir", "dir_h"), ("Xst2", "clk_hi"),
                       ("Xst4", "clk_lo")):

@@ -66,3 +66,40 @@ The comparator is drawn by `layout/core.py` (`make layout`, gdstk from PyPI) as 
 - **Systematic offset from the channel straps.** With the straps ordered avdd, xn, xp, tail from the latch up, the 30 extracted samples averaged -6.3 mV (sigma 4.0 mV) against 0.28 mV on the schematic. The extracted netlist showed why: xp coupled 1.42 fF to tail and xn only 0.31 fF, while xn had 1.71 fF to avdd and xp 0.58 fF. tail moves when the clock falls, so it pushed charge into xp alone. Fix: the order avdd, xp, tail, xn, avdd from the latch up, with the xn and xp straps equally long (xp to tail 1.52 fF, xn to tail 1.60 fF, both about 1.75 fF to avdd). A one-off nominal run of the bench (no mismatch) then gave 1.9 mV extracted and -0.02 mV on the schematic. The rest comes from the op and on wires, which cross in Metal1 at two heights. The row's figure is the sigma about the mean, so this part does not enter it.
 - **Latency grows by 0.4 ns when extracted.** The 26 fF of wiring, mostly on op, on and the straps, adds about 0.4 ns to the schematic's 2.27 ns at tt. This is still well inside the 4 ns planned at typical.
 - The planted layout fault (`tests/faults/avdd_spine_via.patch`) drops the via stack where the avdd spine meets the well tie. signoff's faults check catches it in LVS because the five avdd-sourced PMOS lose their avdd.
+
+## RS latch layout
+
+The RS latch is drawn by `rslatch()` in `layout/core.py` (`make layout`) as one row of its 30 gates. From the left: the power-down inverse and the two clock phases, the comparator clock steering, the set-reset gates, the eleven C2MOS latches of the turn register and the dead-time chain, then the switch drivers and the direction output. Each gate is a PMOS over an NMOS on shared gate lines, with its series stacks on shared diffusion, and each latch's long keeper stands behind a diffusion break. A band of sixteen Metal3 levels between the NMOS and PMOS rows carries the nets between gates. They are reached by via stacks on gate contacts and on drain columns, and nets whose straps never overlap share a level. The substrate tie runs under the whole NMOS row, so no N+ area is more than about 2 um from it, and the well tie runs over the PMOS row. `cells/rslatch.spice` carried no estimated wire loads and is unchanged.
+
+The row's bench, `benches/rslatch_steer.sp` (bench `steer`), clocks the latch at 50 MHz with its neighbours as loads:
+
+- both comparators (`cells/cmp.spice`, schematic) on clk_hi and clk_lo, with their outputs into hip and lop;
+- the integrator core (`cells/intcore.spice`) on up, upb, dn and dnb, with its mirror pair biased from bench sources;
+- the pulse generator's down-shifter input stage on dir_h.
+
+vint is a bench source through 100 ohm that makes five turns (top at 160, 480 and 760 ns, bottom at 320 and 620 ns), each crossing 6 to 14 ns ahead of its deciding clock edge. Power-down is released at 75 ns and entered at 795 ns, inside the dead time after the fifth turn. The expected sequence is written in the deck. Each edge of up, dn, hip, lop and dir_h must fall within 10 ns after its listed clock edge, and each comparator clock must show every evaluate and reset phase of the ranges where it is selected, and no other. One error is counted for each unexpected edge, each missing or repeated event, each narrow pulse (under 8 ns) or runt (a dip below 0.9 avdd that does not reach 0.1 avdd) on a comparator clock, and each power-down state check that fails (both clocks high, up on, dn off, dir_h low).
+
+Figures are from `signoff run signoff/rslatch.toml` on commit e4f2621 (SIGNOFF PASS), extracted, except the schematic column (`signoff sim signoff/rslatch.toml steer --corner tt --schematic`). The dead time runs from the deciding falling edge to 50 % of the other switch's gate. The supply current is the latch's own avdd, averaged over 20 clocks with a top and a bottom turn, and includes charging the comparator clock inputs and switch gates.
+
+| result | tt | slow | fast | schematic, tt |
+|---|---|---|---|---|
+| size | 158.06 x 14.84 um (2346 um2 as signoff measures it) | | | |
+| DRC (kit's KLayout deck) | no violation | | | |
+| LVS (netgen) | 160 devices, 74 nets and 13 ports match | | | |
+| wiring capacitance | 288.6 fF | | | |
+| steer errors | 0 | 0 | 0 | 0 |
+| dead time after a top turn | 5.12 clocks | 5.13 | 5.10 | 5.05 |
+| dead time after a bottom turn | 5.14 clocks | 5.16 | 5.12 | 5.05 |
+| clock edge to up off (comparator and latch) | 3.14 ns | 3.42 | 2.99 | 2.54 |
+| hip to up off | 0.72 ns | 0.80 | 0.66 | 0.25 |
+| supply current, running | 24.3 uA | 21.2 | 28.0 | 8.87 |
+| supply current, powered down, clock stopped | 1.85 nA | 1.65 | 2.83 | 1.84 |
+
+The bench was checked against two slips, each run once on the schematic at tt in a scratch copy and not kept: the drivers fed from the fourth dead-time stage (D = 4) gave 8 errors, and steering from q and qb instead of the registered e and eb gave 40 errors, 10 of them glitches.
+
+- **Gate ends narrowed at the Activ edge.** The band's poly took the PMOS length (0.4 um) and met the 0.45 um NMOS gates right at their Activ edge, which gave 114 Gat.c and 114 Act.c errors. Fix: each device's gate keeps its own length 0.18 um past both Activ edges before it narrows.
+- **The clock straps tripled the supply current.** The first extracted run drew 34.7 uA at tt against 8.9 uA on the schematic. ck carried 51 fF and ckb 74 fF of wiring, mostly to straps 0.26 um away on the next levels (pd_h, pdb and the latch chain, about 21 fF each). Fix: along the latches each clock strap keeps two free levels on either side, which gives ck 23 fF, ckb 33 fF and 24.3 uA. Most of what is left is the straps' length. The 158 um row holds eleven keepers with 6 um gates, which take 71 um of it.
+- **Metal2 pads too close after the reordering.** A gate line with a PMOS only (0.4 um) put its via stack 0.44 um from the next column's, and on neighbouring levels their Metal2 pads stood 0.20 um apart (M2.b, 6 places). Fix: no slot is narrower than the NMOS pitch.
+- **The bench's first expected sequence was short.** The first schematic run counted 9 errors. dir_h falling at power-down entry was not listed, although the latch forces q low there, and a floating-point comparison dropped the last clock edge of each selected range. Fix: the event listed and the range arithmetic rounded.
+- The architecture's budget for the latch is 3 uA on average. The schematic already reads 8.87 uA with its loads, and the drawn latch 24.3 uA at tt, so the budget is not met. The whole-circuit power row has not been rerun with the drawn latch, since `signoff/masvif.toml` still simulates its schematic.
+- Not run for the drawn latch: mismatch (the row has no samples) and the corner crossings.
