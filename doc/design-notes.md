@@ -79,7 +79,7 @@ The row's bench, `benches/rslatch_steer.sp` (bench `steer`), clocks the latch at
 
 vint is a bench source through 100 ohm that makes five turns (top at 160, 480 and 760 ns, bottom at 320 and 620 ns), each crossing 6 to 14 ns ahead of its deciding clock edge. Power-down is released at 75 ns and entered at 795 ns, inside the dead time after the fifth turn. The expected sequence is written in the deck. Each edge of up, dn, hip, lop and dir_h must fall within 10 ns after its listed clock edge, and each comparator clock must show every evaluate and reset phase of the ranges where it is selected, and no other. One error is counted for each unexpected edge, each missing or repeated event, each narrow pulse (under 8 ns) or runt (a dip below 0.9 avdd that does not reach 0.1 avdd) on a comparator clock, and each power-down state check that fails (both clocks high, up on, dn off, dir_h low).
 
-Figures are from `signoff run signoff/rslatch.toml` on commit e4f2621 (SIGNOFF PASS), extracted, except the schematic column (`signoff sim signoff/rslatch.toml steer --corner tt --schematic`). The dead time runs from the deciding falling edge to 50 % of the other switch's gate. The supply current is the latch's own avdd, averaged over 20 clocks with a top and a bottom turn, and includes charging the comparator clock inputs and switch gates.
+Figures are from `signoff run signoff/rslatch.toml` on commit e4f2621 (SIGNOFF PASS, repeated with the same figures on 2ba0aee), extracted, except the schematic column (`signoff sim signoff/rslatch.toml steer --corner tt --schematic`). The dead time runs from the deciding falling edge to 50 % of the other switch's gate. The supply current is the latch's own avdd, averaged over 20 clocks with a top and a bottom turn, and includes charging the comparator clock inputs and switch gates.
 
 | result | tt | slow | fast | schematic, tt |
 |---|---|---|---|---|
