@@ -21,4 +21,9 @@ XSdd avdd dnb xd vss sg13_hv_nmos w=1u l=0.45u             ; dump: xd sits a Vtn
 
 * HOLD
 XSh vint pd_h vhold vss sg13_hv_nmos w=1u l=0.45u
+
+* POWER-DOWN LEVELS
+* Kept small, since their junctions load yu and yd, which carry the output current.
+XPpdu yu pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u        ; yu floats between XPu and XPuc when off
+XNpdd yd pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u           ; yd floats between XNd and XNdc when off
 .ends intcore

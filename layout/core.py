@@ -419,6 +419,7 @@ def intcore():
     y_nmos_switches = y_xd + 1.0
     y_nmos_vias = y_nmos_switches - 0.4         # vias under the NMOS switches
     y_pd_h = y_nmos_switches + 1.0 + HEAD       # gate straps, NMOS switches
+    y_pdb_h = (y_nmos_vias + y_pd_h) / 2        # gate strap of the up level
     y_dn = y_pd_h + 0.55
     y_dnb = y_dn + 0.55
     y_up = y_dnb + 0.55                         # gate straps, PMOS switches
@@ -547,6 +548,41 @@ def intcore():
     yu_columns = [x for x, net in up["columns"] + up_cascode["columns"] if net == "yu"]
     pair_strap(cell, min(yu_columns), max(yu_columns), y_yu_cascode, y_yu_out)
 
+    # POWER-DOWN LEVELS, 0.5u/0.5u beside the cascodes
+    # Each source column continues a supply column of the output row beside it. The gates come from
+    # the channel's pd_h and pdb_h straps on Metal3, above the other Metal2 straps.
+    level_clear = BAR_OVERHANG + 2.0
+    level_size = 0.5
+    x_level_vss = max(x for x, net in down["columns"]
+                      if net == "vss" and x < -down_cascode_width / 2 - level_clear)
+    down_level = mos(cell, x_level_vss - CONT_IN_ACTIV - CONT_SIZE / 2, y_down_cascode, level_size, level_size,
+                     ["vss", "yd"], ["pd_h"])
+    rect(cell, METAL1, x_level_vss - STRIPE / 2, y_down + 2.0, x_level_vss + STRIPE / 2, y_down_cascode)
+    stub(cell, column_of(down_level, "yd"), y_down_cascode, y_yd_cascode)
+    x_pd_h = down_level["gates"][0]
+    head = gate_head(cell, x_pd_h, y_down_cascode + level_size, level_size, +1)
+    y_pd_h_stack = head + 0.5
+    rect(cell, METAL1, x_pd_h - STRIPE / 2, head, x_pd_h + STRIPE / 2, y_pd_h_stack)
+    stack(cell, x_pd_h, y_pd_h_stack)
+    vline(cell, METAL3, x_pd_h, y_pd_h_stack, y_pd_h)
+    via2(cell, x_pd_h, y_pd_h)
+
+    x_level_avdd = max(x for x, net in up["columns"]
+                       if net == "avdd" and x < -up_cascode_width / 2 - level_clear)
+    y_up_level = y_up_cascode + 2.0 - level_size
+    up_level = mos(cell, x_level_avdd - CONT_IN_ACTIV - CONT_SIZE / 2, y_up_level, level_size, level_size,
+                   ["avdd", "yu"], ["pdb_h"])
+    rect(cell, METAL1, x_level_avdd - STRIPE / 2, y_up_cascode + 2.0, x_level_avdd + STRIPE / 2, y_up_out)
+    stub(cell, column_of(up_level, "yu"), y_up_cascode + 2.0, y_yu_cascode)
+    x_pdb_h = up_level["gates"][0]
+    head = gate_head(cell, x_pdb_h, y_up_level, level_size, -1)
+    y_pdb_h_stack = head - 0.5
+    rect(cell, METAL1, x_pdb_h - STRIPE / 2, y_pdb_h_stack, x_pdb_h + STRIPE / 2, head)
+    stack(cell, x_pdb_h, y_pdb_h_stack)
+    vline(cell, METAL3, x_pdb_h, y_pdb_h, y_pdb_h_stack)
+    via2(cell, x_pdb_h, y_pdb_h)
+    hline(cell, METAL2, x_edge, x_pdb_h, y_pdb_h)
+
     # TIES
     tap(cell, -down_width / 2, down_width / 2, y_substrate, tie_height, substrate=True)
     tap(cell, -up_width / 2, up_width / 2, y_well_tie, well_tie_height, substrate=False)
@@ -581,9 +617,6 @@ def intcore():
     port(cell, METAL2, "vhold", x_port, y_nmos_vias)
     for name, y in (("pd_h", y_pd_h), ("dn", y_dn), ("dnb", y_dnb), ("up", y_up), ("upb", y_upb)):
         port(cell, METAL2, name, x_port, y)
-    # pdb_h has no device in the core; its pin is a lone piece of Metal2 beside pd_h's
-    y_pdb_h = (y_nmos_vias + y_pd_h) / 2
-    hline(cell, METAL2, x_edge, x_edge + 1.0, y_pdb_h)
     port(cell, METAL2, "pdb_h", x_port, y_pdb_h)
     return cell
 

@@ -137,6 +137,35 @@ Figures are from `signoff run signoff/intcore.toml` on commit dd31706 (SIGNOFF P
 - No DRC or LVS failure was met. The first run of each passed, since the rule values above were worked out before drawing. A placement slip was caught by reading the coordinates before that run. The end column of a strip sits 0.15 um from the Activ edge, not half a column from the gate, so the first offsets put the NMOS xd column 0.1 um off the cascode's and the PMOS vint column 0.2 um off the NMOS one. Fix: the strips' offsets are computed from the end-column position.
 - The headroom bench now `.include`s lsup_fs, bias, vi and mirror from `cells/`, because the core's configuration lists intcore alone. `signoff sim signoff/masvif.toml headroom --corner tt`, where those are listed cells, still runs and gives the same figures (shift_pct 0.11586 %).
 
+### Power-down levels in the core
+
+In power-down yu sat between XPu (vg parked at avdd) and XPuc (pcas parked at avdd), and yd between XNd (ngd tied off) and XNdc. These were the last two floating nodes, so the whole circuit's power-down operating point still needed `rshunt` in the simulator options.
+
+- Fix: XPpdu (yu to avdd on pdb_h) and XNpdd (yd to vss on pd_h), both 0.5u/0.5u. They are kept small because their junctions load yu and yd, which carry the output current. pdb_h now drives a device in the core.
+- Each is drawn left of its cascode row, beside the yu or yd strap. Its source column continues an avdd or vss column of the output row, its drain reaches the strap through one via, and its gate comes from the channel's pdb_h or pd_h strap on a Metal3 line. The output rows, their dummies and the cell's 50.24 x 25.33 um are unchanged.
+
+Figures are from `signoff run signoff/intcore.toml` (SIGNOFF PASS), against the run on dd31706 above.
+
+| result | before | with the levels |
+|---|---|---|
+| DRC (kit's KLayout deck) | no violation | no violation |
+| LVS (netgen) | 9 devices and 14 ports match | 11 devices and 14 ports match |
+| wiring capacitance | 93.4 fF | 96.7 fF (yu 11.0, yd 13.4, vint 1.1 fF) |
+| headroom.shift_pct, tt / slow / fast, extracted | 0.116 / 0.167 / 0.127 % | 0.116 / 0.167 / 0.127 % |
+| headroom.range_pct, tt / slow / fast, extracted | 0.246 / 0.248 / 0.697 % | 0.246 / 0.248 / 0.697 % |
+
+Power-down without `rshunt` was run from a development copy of `signoff/masvif.toml` with `rshunt=1e12` removed, on the extracted core. The one-off op decks (`build/`) hold pd high from the start and run `op` alone on the whole circuit.
+
+| run | without the levels | with the levels |
+|---|---|---|
+| whole-circuit op in power-down, tt (one-off deck) | gmin and source stepping fail, transient op | converges (dynamic gmin stepping), yu 3.3 V, yd 5 nV |
+| the same at slow and fast | not run | converges at both |
+| wake bench, fast (`signoff sim ... wake --corner fast`) | no failed op, t_ready 0.566 to 0.570 us | no failed op, t_ready 0.566 to 0.570 us |
+| pd bench, fast (`signoff sim ... pd --corner fast`) | no failed op, 0.334 uA (avdd 0.026, dvdd 0.309) | no failed op, 0.337 uA (avdd 0.028, dvdd 0.309) |
+
+- The levels add about 2 nA to the avdd current in power-down at fast. The pd bench starts awake, so its operating point is not the power-down one.
+- `rshunt` is still set in `signoff/masvif.toml` and `signoff/intcore.toml`. These runs show it is no longer needed for the power-down operating point, but the full configuration has not been run without it.
+
 ## Simulator, second round
 
 - **Timestep too small at the first top turn.** With the chosen constants, the 1.3 V periods run stopped at 0.839 us, the first top turn after wake, with "timestep too small ... trouble with node clk" (and once at clk_g while the bench clock came through 1 kohm). The failure repeats exactly on the same deck. In one-off runs of that deck to 1 us: `cshunt=1e-15` passed, a 0.5 ns print step passed (11 % slower), dropping `rshunt` left the power-down operating point unsolved. Fix: 1 fF a node (`cshunt=1e-15`) in every configuration, the least wiring any net has; the bench clock driver now takes the pulse source directly, since the driver itself is the clock's source impedance. The cause inside the turn is not found.
