@@ -618,6 +618,7 @@ def intcore():
     for name, y in (("pd_h", y_pd_h), ("dn", y_dn), ("dnb", y_dnb), ("up", y_up), ("upb", y_upb)):
         port(cell, METAL2, name, x_port, y)
     port(cell, METAL2, "pdb_h", x_port, y_pdb_h)
+    return cell
 
 
 # RS LATCH
