@@ -38,7 +38,7 @@ def deck(pdk, vin, stop):
              f".include {cells}",
              ".temp 27",
              ".param vdd=3.3 dvdd=1.2",
-             ".option method=gear reltol=5e-4 rshunt=1e12 cshunt=1e-15"]
+             ".option method=gear klu reltol=5e-4 cshunt=1e-15"]
     lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
     lines += ["Vdd avdd 0 {vdd}",
               "Vdv dvdd 0 {dvdd}",
