@@ -5,8 +5,8 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 ## Simulator and benches
 
 - **Steady current drifted over microseconds.** A 2u/2u hv NMOS with fixed gate and drain drifted 2 % over 7 us in a transient (one-off deck), and a copy of the bias current fell from 1.18 to 1.04 uA while nbias stayed put. Cause: the trapezoidal rule at reltol 1e-3. Fix: `method=gear` for every run (in `[spice]`); gear at reltol 1e-3 and 1e-4 both hold the current to the last digit.
-- **Power-down operating point did not converge.** The whole circuit with pd high gave NaN on every node after gmin and source stepping. Removing either vi or intcore made it converge, which points at the nodes between two off devices on the vg path. Fix: `rshunt=1e12` in `[spice]` (3 pA a node at 3.3 V, under 1 nA for the whole macro). vi and the mirror now give those nodes a level (see V-to-I); intcore's yu and yd still float, so rshunt stays.
-- **Timestep too small at the clk pin.** With the bench clock through 200 ohm into a bare gate, ngspice stopped at reltol 1e-3 naming node clk; with 1 kohm and an estimated 20 fF it still stopped in the periods run at tt and the whole run at fast. In one-off runs of the failing whole deck at fast, the same deck passed with a CMOS clock driver, without rshunt, with a 0.5 ns print step, or with `cshunt=1e-16`. The first CI run with the driver and `cshunt=1e-16` still stopped in whole at tt (1.698 us), pd at fast and seq at slow. The failing whole deck passed, in one-off runs, at reltol 5e-4, at reltol 1e-4, with abstol 1e-13, with `cshunt=1e-15` or with a 0.5 ns print step, and failed again with maxord 2. Fix, for now: the benches drive clk from two sg13g2_inv_1 at the dvdd level (the sensor chip's driver) into the estimated 20 fF net, and every run uses reltol 5e-4 with 0.1 fF a node (`cshunt`). The cause at the clk pin is not found yet.
+- **Power-down operating point did not converge.** The whole circuit with pd high gave NaN on every node after gmin and source stepping. Removing either vi or intcore made it converge, which points at the nodes between two off devices on the vg path. First fix: `rshunt=1e12` in `[spice]`. vi and the mirror now give those nodes a level (see V-to-I), and intcore holds yu and yd (see the core's power-down levels), so the whole circuit's power-down operating point converges at tt, slow and fast without it, and `rshunt` is gone from every configuration.
+- **Timestep too small at the clk pin.** With the bench clock through 200 ohm into a bare gate, ngspice stopped at reltol 1e-3 naming node clk; with 1 kohm and an estimated 20 fF it still stopped in the periods run at tt and the whole run at fast. In one-off runs of the failing whole deck at fast, the same deck passed with a CMOS clock driver, without rshunt, with a 0.5 ns print step, or with `cshunt=1e-16`. The first CI run with the driver and `cshunt=1e-16` still stopped in whole at tt (1.698 us), pd at fast and seq at slow. The failing whole deck passed, in one-off runs, at reltol 5e-4, at reltol 1e-4, with abstol 1e-13, with `cshunt=1e-15` or with a 0.5 ns print step, and failed again with maxord 2. Fix, for now: the benches drive clk from two sg13g2_inv_1 at the dvdd level (the sensor chip's driver) into the estimated 20 fF net, and every run uses reltol 5e-4 with 0.1 fF a node (`cshunt`). The cause at the clk pin is not found yet; see the second round below.
 - **Whole-circuit runs are slow.** About 90 to 115 s of CPU a simulated microsecond (one-off decks). Most devices are in the 1.2 V standard cells of pulsegen (about 320 transistors of some 570). reltol 1e-4 was 2.3 times slower than 1e-3 and 5e-4 about 1.35 times; trtol 20 was faster but stopped with a timestep error. The periods bench simulates 20 us and sets the CI time.
 - **Figures lost between runs in a deck.** Vectors made after one `tran` are gone after the next, and `.meas` cannot take a parameter inside `.control`. Fix: values that cross runs are carried in `set` variables.
 - **Extra figures judged.** Intermediate `meas` results print as `name = number`. Fix: those lines go to `/dev/null` and only the figures are echoed.
@@ -79,7 +79,9 @@ In power-down these nodes sat between two devices that were both off: s1, s2, f1
 ## Ladder and thresholds
 
 - **Kick spiked vl through the selector.** With 0.5u tap switches the lo comparator's kick lifted vl by 60 mV in the evaluate phase and the first evaluation after parking fired at once: the converter turned at vint 0.79 V instead of 0.5 V (whole bench). Fix: 10u switches, about 0.5 kohm in the path.
-- **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift does not follow the tap capacitance, so it is not the kick's step on the tap. It stays open with its best figure; a lower tap impedance or a smaller kick from the input pair is next.
+- **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift did not follow the tap capacitance.
+- **Most of that shift was the bench's.** Each comparator lifts vint by about 5 mV while it evaluates and takes the charge back in reset, and the bench read vint at the output edge, kick included. Read at the falling clock edge that starts the deciding evaluation (vint's own level, which is what sets the turn), the lo threshold was -0.71 mV and the hi threshold -2.30 mV at tt on the four-tap ladder. What remains is the tap's ripple under the kick at the deciding edge: -2.39 mV on the lo tap, -3.23 mV on vh (2 pF behind about 20 kohm). Fix: 5 pF on vh, about the vint node's capacitance, so a kick moves both inputs alike: hi -1.53 mV. The bench prints both readings (vth_*_mv and vth_*_kick_mv) and the ripple.
+- **One decoupling cap at vl did not serve the 16 taps.** With the taps bare and 2 pF at vl after the selector, the lo threshold moved to -3.85 mV (ripple -3.8 mV), and vl, refilled through the taps' 59 kohm, would not settle within the 22 clocks between a tap step and the next lo decision at 1.5 V. Fix: 2 pF on each tap ahead of a 10u-switch tree (about 0.5 kohm through four levels): lo +1.76 and +1.78 mV at the two end taps, hi -1.47 mV (cmp bench, tt, schematic).
 
 ## Turn map and design constants
 
@@ -120,8 +122,7 @@ The integrator core is drawn by `intcore()` in `layout/core.py` (`make layout`) 
 - yd and yu each join two rows of different finger pitch. An output via and a cascode via could land 0.36 um apart, which leaves 0.05 um between their Metal1 pads. Each of these straps is therefore wide enough for two rows of vias, one per device.
 - The switches use a 0.58 um column between gates, wider than the mirror rows' 0.38 um, so each gate contact clears the next column's stub. The NMOS strip reads vhold, pd_h, vint, dn, xd, dnb, avdd. Its xd column lies over a cascode xd column, so both vias land on one spot. The PMOS strip reads vss, up, xu, upb, vint.
 - vint is one Metal3 spine between the two strips' vint columns. The dumps reach their supplies on Metal3 spines, avdd from the NMOS strip up to the well tie and vss from the PMOS strip down to the substrate tie. The five switch gate straps and vhold run to the left edge, where the latch's drivers will arrive.
-- pdb_h has no device in the core. Its pin is a lone piece of Metal2, and LVS matches it as an unconnected port.
-- The estimated 40 fF wire load on vint is gone from `cells/intcore.spice`. The core's own vint wiring is now extracted (1.1 fF). Nothing estimates the vint wiring between blocks (cint, both comparators, the core) any more. `signoff/masvif.toml` still simulates the core's schematic, so the whole-circuit runs and the C_eff deck now see vint without that 40 fF.
+- The estimated 40 fF wire load on vint is gone from `cells/intcore.spice`. The core's own vint wiring is now extracted (1.1 fF). The wiring of vint between blocks (cint, both comparators, the core) is estimated at the top level instead, 30 fF in `cells/masvif.spice`, and `signoff/masvif.toml` simulates the extracted core.
 
 Figures are from `signoff run signoff/intcore.toml` on commit dd31706 (SIGNOFF PASS) unless a row names another source. The headroom bench is a DC sweep, so the wiring capacitance does not enter it. The extracted junction areas move its figures only in the fifth decimal place.
 
@@ -164,11 +165,11 @@ Power-down without `rshunt` was run from a development copy of `signoff/masvif.t
 | pd bench, fast (`signoff sim ... pd --corner fast`) | no failed op, 0.334 uA (avdd 0.026, dvdd 0.309) | no failed op, 0.337 uA (avdd 0.028, dvdd 0.309) |
 
 - The levels add about 2 nA to the avdd current in power-down at fast. The pd bench starts awake, so its operating point is not the power-down one.
-- `rshunt` is still set in `signoff/masvif.toml` and `signoff/intcore.toml`. These runs show it is no longer needed for the power-down operating point, but the full configuration has not been run without it.
+- `rshunt` was removed from every configuration afterwards (see Simulator, second round).
 
 ## Simulator, second round
 
-- **Timestep too small at the first top turn.** With the chosen constants, the 1.3 V periods run stopped at 0.839 us, the first top turn after wake, with "timestep too small ... trouble with node clk" (and once at clk_g while the bench clock came through 1 kohm). The failure repeats exactly on the same deck. In one-off runs of that deck to 1 us: `cshunt=1e-15` passed, a 0.5 ns print step passed (11 % slower), dropping `rshunt` left the power-down operating point unsolved. Fix: 1 fF a node (`cshunt=1e-15`) in every configuration, the least wiring any net has; the bench clock driver now takes the pulse source directly, since the driver itself is the clock's source impedance. The cause inside the turn is not found.
+- **Timestep too small at the first top turn.** With the chosen constants, the 1.3 V periods run stopped at 0.839 us, the first top turn after wake, with "timestep too small ... trouble with node clk" (and once at clk_g while the bench clock came through 1 kohm). The failure repeats exactly on the same deck. In one-off runs of that deck to 1 us: `cshunt=1e-15` passed, a 0.5 ns print step passed (11 % slower), and dropping `rshunt` passed too, on a netlist from before the power-down levels, whose operating point fell back to a transient one. First fix: 1 fF a node (`cshunt=1e-15`), the least wiring any net has, and the bench clock driver fed straight from the pulse source, since the driver itself is the clock's source impedance. The 1.5 V run then stopped at 1.639 us, at the same phase of the clock cycle (14.25 ns, nothing switching), again at clk. A sine source into the driver, which has no breakpoints, moved the stop to the pd pin at 0.164 us, so it is not the source's edges; itl4 = 100 failed at the same instant. Each of these passed one or both failing decks: the KLU solver (both), a 0.5 ns step (both, 11 % slower), gmin 1e-11, abstol 1e-13, no rshunt. Fix: KLU in every configuration, with 1 fF a node; KLU was also about 15 % faster. We take the failure to be an ill-conditioned matrix once the step is cut (C/h of the shunt caps against 1e-12 S), not a circuit event, but that is not proven.
 
 ## RS latch layout
 
