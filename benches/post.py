@@ -133,7 +133,7 @@ def span(folder):
 def seq(folder):
     time, (pulse,) = measure.read_table(folder / "seq.dat", 1)
     edges = pulse_edges(time, pulse)
-    early = edges[edges < 5.5e-6]
+    early = edges[edges < 9.5e-6]
     if len(early):
         raise measure.MeasureError(f"{len(early)} pulses before the release")
     measure.emit("periods", max(len(edges) - 1, 0))
