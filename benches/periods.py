@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CLOCK = 20e-9
 RELEASE = 0.1e-6
 
-# each run stops soon after the pulse that ends period 10 (pulse 11)
-INPUTS = {"13": (1.3, 11.5e-6), "15": (1.5, 7.0e-6)}
+# each run stops soon after the pulse that ends period 10 (pulse 11): 9.77 and 6.27 us at tt,
+# with room for periods of 48 and 30 clocks on average
+INPUTS = {"13": (1.3, 10.5e-6), "15": (1.5, 6.8e-6)}
 
 DECK = """Masvif output periods after wake, vin {vin} V
 .include {header}
@@ -73,7 +74,8 @@ def main():
             shortest, longest = measure.period_range(edges, CLOCK, 3, 10)
             measure.emit(f"n{name}_clk", shortest)
             measure.emit(f"n{name}_clk", longest)
-            print(f"periods{name} = {' '.join(str(n) for n in measure.whole_clocks(edges, CLOCK))}", file=sys.stderr)
+            counts = " ".join(str(n) for n in measure.whole_clocks(edges, CLOCK))
+            print(f"periods at {INPUTS[name][0]} V, in clocks: {counts}", file=sys.stderr)
     except measure.MeasureError as error:
         print(f"periods: {error}", file=sys.stderr)
         return 1
