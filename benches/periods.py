@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -41,10 +43,30 @@ Cpulse pulse 0 10f                                  ; estimated load of the coun
 .control
 set num_threads=1
 tran 1n {stop}
-wrdata periods{name}.dat v(pulse)
+wrdata periods{name}.dat v(pulse) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 .endc
 .end
 """
+
+
+def figures(folder):
+    """Shortest and longest of periods 3 to 10, and the tap codes of those periods."""
+    for name in INPUTS:
+        time, (pulse, *bits) = measure.read_table(folder / f"periods{name}.dat", 5)
+        edges = measure.crossings(time, pulse, 0.5 * pulse.max()) if pulse.max() > 0.1 else []
+        shortest, longest = measure.period_range(edges, CLOCK, 3, 10)
+        measure.emit(f"n{name}_clk", shortest)
+        measure.emit(f"n{name}_clk", longest)
+
+        # the tap code of each period's down ramp, read five clocks after its top turn
+        half = 0.5 * pulse.max()
+        taps = [sum(int(np.interp(t + 5 * CLOCK, time, bit) > half) << k for k, bit in enumerate(bits))
+                for t in edges[:-1]]
+        counts = " ".join(str(n) for n in measure.whole_clocks(edges, CLOCK))
+        print(f"periods at {INPUTS[name][0]} V, in clocks: {counts}", file=sys.stderr)
+        print(f"taps of periods 1 to {len(taps)} at {INPUTS[name][0]} V: {' '.join(map(str, taps))}", file=sys.stderr)
+        measure.emit("tap_low", int(min(taps[2:10])))
+        measure.emit("tap_high", int(max(taps[2:10])))
 
 
 def main():
@@ -68,14 +90,7 @@ def main():
         return 1
 
     try:
-        for name in INPUTS:
-            time, (pulse,) = measure.read_table(folder / f"periods{name}.dat", 1)
-            edges = measure.crossings(time, pulse, 0.5 * pulse.max()) if pulse.max() > 0.1 else []
-            shortest, longest = measure.period_range(edges, CLOCK, 3, 10)
-            measure.emit(f"n{name}_clk", shortest)
-            measure.emit(f"n{name}_clk", longest)
-            counts = " ".join(str(n) for n in measure.whole_clocks(edges, CLOCK))
-            print(f"periods at {INPUTS[name][0]} V, in clocks: {counts}", file=sys.stderr)
+        figures(folder)
     except measure.MeasureError as error:
         print(f"periods: {error}", file=sys.stderr)
         return 1
