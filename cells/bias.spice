@@ -12,7 +12,9 @@ XR1 rs vss vss rppd w=0.5u l=40u b=3                    ; 83 kohm sets 1 uA at t
 * su is high only while nbias is below threshold; Nst then pulls pb down
 XPs1 su1 vss avdd avdd sg13_hv_pmos w=0.3u l=40u        ; about 0.3 uA pull-up, only while awake
 XPs2 su pd_h su1 avdd sg13_hv_pmos w=0.3u l=0.5u
-XNs su nbias vss vss sg13_hv_nmos w=2u l=2u             ; sinks up to 1 uA once biased, so su falls
+* XNs sinks up to 2 uA once biased, so su falls and stays low. With one 1 uA unit the
+* pull-up, stronger at 3.6 V and -40 C, lifted su back to XNst's threshold every 1.5 us.
+XNs su nbias vss vss sg13_hv_nmos w=4u l=2u ng=2
 XNst pb su vss vss sg13_hv_nmos w=1u l=0.5u
 
 * CASCODE LEVELS
