@@ -14,7 +14,7 @@ The crossings of the specification's ranges are held in `benches/crossings.toml`
 
 ## Results
 
-From `signoff run benches/crossings.toml -j 3` on the working tree of commit 5f7a5f4 (53 minutes, 145 CPU-minutes, with other runs on the machine). Worst over the seven crossings.
+From `signoff run benches/crossings.toml -j 3` at commit 2d86967 (53 minutes, 145 CPU-minutes, with other runs on the machine). Worst over the seven crossings.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
