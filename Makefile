@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CONFIGS ?= $(wildcard signoff/*.toml)
+CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NPROC := $(shell nproc)
 
 .PHONY: sim deps test unit layout signoff pending corner crossings model clean
