@@ -1,5 +1,5 @@
 Masvif power-down current with the clock running
-* avdd and dvdd taken apart from a transient, after the macro has been awake once
+* starts in power-down, wakes at 0.1 us, powers down at 1.5 us; avdd and dvdd read apart from 3 to 4 us
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -9,7 +9,7 @@ Vdrv vdrv 0 {dvdd}                                  ; the driver's own supply, k
 Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
 Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip
-Vpd pd_s 0 pwl(0 0 1.5u 0 1.5003u {dvdd})
+Vpd pd_s 0 pwl(0 {dvdd} 0.1u {dvdd} 0.1003u 0 1.5u 0 1.5003u {dvdd})
 Rpd pd_s pd 1k
 Cpdn pd 0 10f                              ; estimated pd net
 Vref vref_s 0 1.1
@@ -19,6 +19,9 @@ Rin vin_s vin 10k
 
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                         ; estimated load of the counter input
+
+* only the vectors this deck reads: the whole circuit's every node would take about 1 GB
+.save v(xdut.vint) i(Vdd) i(Vdv)
 
 .control
 set num_threads=1

@@ -40,6 +40,8 @@ Rin vin_s vin 10k
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                                  ; estimated load of the counter input
 
+.save v(pulse) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+
 .control
 set num_threads=1
 tran 1n {stop}

@@ -20,6 +20,9 @@ Rin vin_s vin 10k
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                         ; estimated load of the counter input
 
+* only the vectors this deck reads: the whole circuit's every node would take about 1 GB
+.save v(pulse) v(avdd) v(dvdd) i(Vdd) i(Vdv)
+
 .control
 set num_threads=1
 tran 1n 3.4u

@@ -5,7 +5,7 @@ Masvif supply sequence: dvdd absent with avdd up, then ramped, then a normal wak
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 pwl(0 0 1u {vdd})
 Vdv dvdd 0 pwl(0 0 8u 0 8.5u {dvdd})
-Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)
+Vclk clk_g 0 pulse(0 {dvdd} 8.505u 0.3n 0.3n 9.7n 20n)           ; the sensor chip's clock runs once dvdd is up
 Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
 Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip
@@ -19,6 +19,9 @@ Rin vin_s vin 10k
 
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                         ; estimated load of the counter input
+
+* only the vectors this deck reads: the whole circuit's every node would take about 1 GB
+.save v(pulse) v(xdut.vint) i(Vdd)
 
 .control
 set num_threads=1

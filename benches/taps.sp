@@ -30,6 +30,9 @@ Xlad vref 0 vh vhold vl sel0_h sel0b_h sel1_h sel1b_h sel2_h sel2b_h sel3_h sel3
 Cpulse pulse 0 10f                                  ; estimated load of the counter input
 Cclkh clk_h 0 15f                                   ; rslatch clock input and wire
 
+* only the vectors this deck reads: the whole circuit's every node would take about 1 GB
+.save v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
+
 .control
 set num_threads=1
 tran 1n 3.25u

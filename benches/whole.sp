@@ -19,6 +19,9 @@ Rin vin_s vin 10k
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                         ; estimated load of the counter input
 
+* only the vectors this deck reads: the whole circuit's every node would take about 1 GB
+.save v(pulse) v(xdut.hip) v(xdut.lop) v(xdut.vint) v(avdd) v(xdut.vl) v(xdut.dir_h)
+
 .control
 set num_threads=1
 tran 1n 2.6u
