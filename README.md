@@ -18,7 +18,40 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-RESULTS
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit c8663c6 (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration), except the power-down current, from `signoff sim signoff/masvif.toml pd --corner fast` after the bench was changed to start in power-down (the working tree that became commit 73153fd). Worst case over the corners the row names.
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | core extracted | met |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | core extracted | met |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | core extracted | met |
+| wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 2 | slow | core extracted | met |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | core extracted | met (stretch met) |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | core extracted | met (stretch met) |
+| wake to 1 % of settled current | <= 2 us | 0.76 us | slow | core extracted | met (stretch 1.2 us met) |
+| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.028, dvdd 0.309) | fast | core extracted | met |
+| active power at 1.5 V | <= 450 uW | 367.7 uW | tt | core extracted | met |
+| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | extracted | met |
+| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | schematic | met |
+| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | schematic | met |
+| drawn comparator offset sigma (`signoff/cmp.toml`), 30 samples | <= 10 mV | 4.48 mV | tt | extracted | met, SIGNOFF PASS |
+| drawn latch steering (`signoff/rslatch.toml`) | 0 errors | 0 | all | extracted | met, SIGNOFF PASS |
+| drawn core headroom (`signoff/intcore.toml`) | <= 1 % | 0.167 % | slow | extracted | met, SIGNOFF PASS |
+| latch inputs both active (project row, F3) | 0 cycles | 0 | all | core extracted | met |
+| hi threshold in place (project row, F4) | within 2 mV | -1.15 mV | tt | cmp extracted | met |
+| lo threshold in place, both end taps (project row, F4) | within 2 mV | 0.08 mV | tt | cmp extracted | met |
+| dither code at 24 bottom turns against the design (project row, B3) | 0 errors | 0 | tt | schematic | met |
+| end taps in periods 3 to 10 (project rows, B2) | codes 0 and 15 | 0 and 15 | tt | core extracted | met |
+| V-to-I input offset sigma, 30 samples (project row, R1) | <= 5 mV | 2.71 mV | tt | schematic | met |
+| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.004 uA | fast | core extracted | met |
+| vint held near 0.5 V with dvdd absent (project row, F8) | <= 20 mV | 3.6 mV | slow | core extracted | met |
+| wake after dvdd comes up (project row, F8) | >= 1 period | 2 | tt | core extracted | met |
+| model rows, logic and flow rows | | | | | not built, in signoff/pending |
+
+The clocked-turn map (`make model`, doc/turn-map.md, model figures calibrated on schematic block runs) gives, for the chosen constants, periods 3 to 66 of 40 to 46 and 26 to 30 clocks at tt over 16 release phases, a slow span of 0.563 MHz at the worst of 64 phases, and a smallest step of the 41-point 64-period count of 6, 10 and 4 counts at tt, slow and fast; every one of 30 mismatch samples keeps its periods inside 25 to 50.
+
+The corner crossings (`make crossings`) are recorded in doc/crossings.md.
 
 ## Use
 
@@ -49,7 +82,24 @@ Other targets:
 
 CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 1 to 2 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4; more while other runs share the machine), so the benches that run it are cut to the periods they use.
 
-BUDGET
+Measured in the clean-clone CI run of commit c8663c6 on 8 cores: 50 minutes elapsed; CPU time 220.4 minutes for `masvif.toml`, 7.7 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 233 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench, from their run folders' times (one ngspice thread each, with the other runs on the machine):
+
+| bench | runs | minutes | budget, minutes |
+|---|---|---|---|
+| periods (two processes, 1.3 and 1.5 V to period 10) | 1 | 43 elapsed, about 70 of CPU | 70 |
+| span | 3 | 52 | 50 |
+| seq | 3 | 47 | 45 |
+| whole | 3 | 35 | 35 |
+| power | 1 | 14 | 14 |
+| offset (30 samples) | 30 | 12 | 12 |
+| cmp thresholds | 1 | 3 | 3 |
+| taps, and again under its fault | 2 | 13 | 13 |
+| lin, wake, startup, stab, vi, pd | 41 | 5 | 5 |
+| `cmp.toml` offset (30 samples, extracted) | 30 | 19 | 19 |
+| `rslatch.toml` steer | 3 | 10 | 10 |
+| `intcore.toml` headroom | 3 | 1 | 1 |
+
+After that run the benches save only the vectors they read (the whole circuit's every node took about 1 GB a run) and the supply-sequence bench starts its clock with dvdd; their effect on the time is not measured yet.
 
 ## Ports
 
