@@ -67,7 +67,8 @@ named in the README's results table. "Open" means the fix is not complete and th
      - At avdd 3.6 V with dvdd 1.08 V, ss or sf cold, the 1.08 V pull-down loses to the 3.6 V PMOS.
      - Major
      - Thin-oxide inputs under thick-oxide cascodes and weak latch PMOS in lsup.
-     - crossing run (``make crossings``, corners ss_split and sf_split): ``lsup`` and ``whole`` benches
+     - crossing run (``make crossings``, ss_split and sf_split, doc/crossings.md): clock shifter delay 1.87 ns
+       at worst, duty 56 %, the whole circuit wakes and runs
    * - F10
      - A 12-bit count wraps at slow; no pulse leaves done low for ever.
      - Major
@@ -120,14 +121,17 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - R5
      - CI took 41 minutes on 8 cores; a 2-core machine and the work still to come exceed 120 minutes.
      - Major
-     - periods as two processes side by side ending at period 10, a shorter supply-sequence run, the
-       configurations run side by side, CPU time printed per configuration.
-     - ``.ci/run`` output; CPU budgets in the README
+     - periods as two processes side by side ending at period 10, a shorter supply-sequence run, whole and
+       power trimmed, the configurations run side by side, CPU time printed per configuration. Open: the
+       clean-clone run of commit c8663c6 took 50 minutes and 233 CPU-minutes (README, CI budget).
+     - ``.ci/run`` output; CPU budgets in the README; no run pinned to 2 cores was made
    * - R6
      - The power-down operating point converges only with rshunt: nodes between two off devices float.
      - Minor
-     - See the design notes (V-to-I) for the levels given in power-down.
-     - ``pd`` and ``wake`` benches
+     - vi, the mirror and intcore hold every such node in power-down (small switches on pd_h and pdb_h), so
+       the whole circuit's power-down operating point converges at tt, slow and fast and rshunt is gone
+       from every configuration; the pd bench starts in power-down.
+     - ``pd`` and ``wake`` benches, without rshunt
    * - R7
      - Two documentation folders; the review table was not in this file.
      - Minor

@@ -15,6 +15,7 @@ Each failure met while designing, with its cause and fix. Figures are from the s
 
 ## Bias
 
+- **Bias relaxed at 3.6 V and -40 C.** In the crossing run (doc/crossings.md) the bias current wandered between 1.18 and 1.68 uA with a period of about 1.5 us at ff_cold, ss_split and sf_split, so neither the start-up nor the wake bench found it settled. The start-up node su crept up to the start-up device's threshold and kicked the loop again: its 0.3 uA pull-up, stronger at 3.6 V and cold, nearly matched the 1 uA that XNs sinks at nbias = 0.73 V. Fix: XNs as two nbias units, so it sinks up to 2 uA once biased; it is off while nbias is low, so start-up from zero is unchanged.
 - **Start-up overshoot.** A strong start-up device (1u/0.5u) drove the branch to 42 uA and the settling was slow. Fix: a 0.3u/2u start-up device; the branch settles to 10 % in 0.22 us after release (0.43 us at slow).
 
 ## V-to-I (vi)
@@ -215,3 +216,12 @@ The bench was checked against two slips, each run once on the schematic at tt in
 | ff, 3.0 V, 85 C | 5.12 and 5.15 clocks | 3.61 ns | 22.3 uA |
 
 - Not run for the drawn latch: mismatch (the row has no samples), and the crossings with the passives against the transistors.
+
+## Dither sequence in silicon
+
+- **The LFSR's first stages shared a net name with the synchroniser.** In the first netlist of the 7-bit LFSR, its state bits were named s0, s1, s5 and s6, and s1 was already the synchroniser's first flop, so two flops drove one net. The taps bench found only code 0 in 24 bottom turns (21 errors). Fix: the state bits are q0 to q6; the bench then reads the designed sequence with no error and 11 levels in 24 turns.
+
+## Benches, second round
+
+- **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
+- **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
