@@ -123,7 +123,7 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Major
      - periods as two processes side by side ending at period 10, a shorter supply-sequence run, whole and
        power trimmed, the configurations run side by side, CPU time printed per configuration. Open: the
-       clean-clone run of commit c8663c6 took 50 minutes and 233 CPU-minutes (README, CI budget).
+       clean-clone run of commit 41e4c0e took 41 minutes and 209 CPU-minutes (README, CI budget).
      - ``.ci/run`` output; CPU budgets in the README; no run pinned to 2 cores was made
    * - R6
      - The power-down operating point converges only with rshunt: nodes between two off devices float.

@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit c8663c6 (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration), except the power-down current, from `signoff sim signoff/masvif.toml pd --corner fast` after the bench was changed to start in power-down (the working tree that became commit 73153fd). Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 41e4c0e (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration). Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | core extracted | met (stretch met) |
 | down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | core extracted | met (stretch met) |
 | wake to 1 % of settled current | <= 2 us | 0.76 us | slow | core extracted | met (stretch 1.2 us met) |
-| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.028, dvdd 0.309) | fast | core extracted | met |
+| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.028, dvdd 0.309 in a single-bench run) | fast | core extracted | met |
 | active power at 1.5 V | <= 450 uW | 367.7 uW | tt | core extracted | met |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | extracted | met |
@@ -82,7 +82,7 @@ Other targets:
 
 CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 1 to 2 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4; more while other runs share the machine), so the benches that run it are cut to the periods they use.
 
-Measured in the clean-clone CI run of commit c8663c6 on 8 cores: 50 minutes elapsed; CPU time 220.4 minutes for `masvif.toml`, 7.7 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 233 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench, from their run folders' times (one ngspice thread each, with the other runs on the machine):
+Measured in the clean-clone CI run of commit 41e4c0e on 8 cores: 41 minutes elapsed; CPU time 196.7 minutes for `masvif.toml`, 7.4 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 209 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench below are from the run folders' times of the CI run of commit c8663c6 (one ngspice thread each, with the other runs on the machine), before the benches saved only the vectors they read:
 
 | bench | runs | minutes | budget, minutes |
 |---|---|---|---|
@@ -99,7 +99,7 @@ Measured in the clean-clone CI run of commit c8663c6 on 8 cores: 50 minutes elap
 | `rslatch.toml` steer | 3 | 10 | 10 |
 | `intcore.toml` headroom | 3 | 1 | 1 |
 
-After that run the benches save only the vectors they read (the whole circuit's every node took about 1 GB a run) and the supply-sequence bench starts its clock with dvdd; their effect on the time is not measured yet.
+Between the two runs the benches were changed to save only the vectors they read and the supply-sequence bench to start its clock with dvdd; the masvif configuration went from 220 to 197 CPU-minutes, and the pd bench, which now runs whole, added about 8.
 
 ## Ports
 
