@@ -25,7 +25,7 @@ layout: deps
 
 # every configuration in signoff/ side by side; each prints its log, its exit status and its CPU time
 signoff:
-	@mkdir -p build/ci; status=0; \
+	@rm -rf build/ci; mkdir -p build/ci; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( /usr/bin/time -f "$$name: %U s user, %S s system, %e s elapsed" -o build/ci/$$name.time \

@@ -94,14 +94,6 @@ def whole(folder):
     measure.emit("vl_drift_mv", max(drift) * 1e3)
 
 
-def periods(folder):
-    for name in ("13", "15"):
-        time, (pulse,) = measure.read_table(folder / f"periods{name}.dat", 1)
-        shortest, longest = measure.period_range(pulse_edges(time, pulse), CLOCK, 3, 10)
-        measure.emit(f"n{name}_clk", shortest)
-        measure.emit(f"n{name}_clk", longest)
-
-
 def power(folder):
     time, (pulse, avdd_power, dvdd_power) = measure.read_table(folder / "power.dat", 3)
     edges = pulse_edges(time, pulse)
@@ -161,8 +153,8 @@ def taps(folder):
     measure.emit("levels_seen", len(set(codes)))
 
 
-BENCHES = {"span": span, "seq": seq, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "periods": periods,
-           "power": power, "taps": taps}
+BENCHES = {"span": span, "seq": seq, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "power": power,
+           "taps": taps}
 
 
 def main():

@@ -95,8 +95,8 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - R1
      - The 1.5 V period sits at 25 clocks at tt, and vi's 13 mV offset sigma moves it 0.7 clock a sigma.
      - Major
-     - Window re-centred on the map (periods 40 to 46 and 26 to 30 over 16 release phases at tt), vi's offset
-       lowered (see the vi_offset row); the map prints the fraction of 30 mismatch samples in the window.
+     - Window re-centred on the turn map (model: periods 40 to 46 and 26 to 30 over 16 release phases at tt), vi's offset
+       lowered to 2.71 mV sigma (vi_offset row, CI run of 41e4c0e, schematic); the map prints the fraction of 30 mismatch samples in the window.
      - ``periods`` bench; ``vi`` bench, row vi_offset; ``python3 -m model.choose`` (mismatch column)
    * - R2
      - Four periodic taps leave flat and backward steps in the 41-point count at every release phase.
@@ -109,7 +109,8 @@ named in the README's results table. "Open" means the fix is not complete and th
        own kick, so part of the 4.6 mV lo shift was the bench's.
      - Major
      - Cause: each comparator lifts vint by about 5 mV while it evaluates and returns the charge in reset.
-       Read against vint's level at the deciding edge, the lo shift was -0.7 mV at tt on the landed ladder;
+       Read against vint's level at the deciding edge, the lo shift was -0.7 mV (cmp bench, tt, schematic,
+       four-tap ladder);
        the real part is the tap's ripple under the kick, cut by 5 pF on vh and 2 pF on each dither tap.
      - ``cmp`` bench: vth_*_mv (charge state), vth_*_kick_mv and v*_ripple_mv printed beside them
    * - R4
@@ -141,7 +142,7 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Once the dither decorrelates the turns, the 128 turn waits add like random errors and monotonicity
        becomes a matter of chance.
      - Major
-     - Chosen on the map: smallest step 6, 10 and 4 counts at tt, slow and fast (16 phases) against a residue
+     - Chosen on the turn map (model, ``python3 -m model.choose``): smallest step 6, 10 and 4 counts at tt, slow and fast (16 phases) against a residue
        of about 5 counts rms. The smallest smooth step is 2.4 times the neighbour residue, short of the
        review's 3: monotonic on the map, but without that margin (88 % of 147 stress cases).
      - model.min_step_counts at each corner (pending), doc/turn-map.md

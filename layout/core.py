@@ -101,23 +101,26 @@ def contacts(cell, x, y0, y1):
         box(cell, CONT, x, snap(y), CONT_SIZE)
 
 
-def mos(cell, x, y, w, l, diffusions, gates):
-    """Fingers left to right from Activ corner (x, y); returns column x by net and gate x in order."""
+def mos(cell, x, y, w, l, diffusions, gates, inner=INNER):
+    """Fingers left to right from Activ corner (x, y); returns column x by net and gate x in order.
+    A wider inner column lets a gate contact clear the next column's stub."""
     fingers = len(gates)
-    width = 2 * END + fingers * l + (fingers - 1) * INNER
+    width = 2 * END + fingers * l + (fingers - 1) * inner
     rect(cell, ACTIV, x, y, x + width, y + w)
     columns = []
     gate_x = []
     for index in range(fingers + 1):
         if index == 0:
             column = x + CONT_IN_ACTIV + CONT_SIZE / 2
+        elif index == fingers:
+            column = x + width - CONT_IN_ACTIV - CONT_SIZE / 2
         else:
-            column = x + END + index * l + (index - 1) * INNER + CONT_TO_GATE + CONT_SIZE / 2
+            column = x + END + index * l + (index - 1) * inner + inner / 2
         columns.append((snap(column), diffusions[index]))
         contacts(cell, column, y + CONT_IN_ACTIV, y + w - CONT_IN_ACTIV)
         rect(cell, METAL1, column - STRIPE / 2, y, column + STRIPE / 2, y + w)
     for index in range(fingers):
-        left = x + END + index * (l + INNER)
+        left = x + END + index * (l + inner)
         rect(cell, GATPOLY, left, y - GATE_ENDCAP, left + l, y + w + GATE_ENDCAP)
         gate_x.append(snap(left + l / 2))
     return {"columns": columns, "gates": gate_x}
@@ -349,30 +352,6 @@ def cmp():
     return cell
 
 
-def strip(cell, x, y, w, l, diffusions, gates, inner):
-    """As mos, with a wider column between gates, so a gate contact clears the next column's stub."""
-    fingers = len(gates)
-    width = 2 * END + fingers * l + (fingers - 1) * inner
-    rect(cell, ACTIV, x, y, x + width, y + w)
-    columns = []
-    gate_x = []
-    for index in range(fingers + 1):
-        if index == 0:
-            column = x + CONT_IN_ACTIV + CONT_SIZE / 2
-        elif index == fingers:
-            column = x + width - CONT_IN_ACTIV - CONT_SIZE / 2
-        else:
-            column = x + END + index * l + (index - 1) * inner + inner / 2
-        columns.append((snap(column), diffusions[index]))
-        contacts(cell, column, y + CONT_IN_ACTIV, y + w - CONT_IN_ACTIV)
-        rect(cell, METAL1, column - STRIPE / 2, y, column + STRIPE / 2, y + w)
-    for index in range(fingers):
-        left = x + END + index * (l + inner)
-        rect(cell, GATPOLY, left, y - GATE_ENDCAP, left + l, y + w + GATE_ENDCAP)
-        gate_x.append(snap(left + l / 2))
-    return {"columns": columns, "gates": gate_x}
-
-
 def gate_bar(cell, device, fingers, l, left, right, activ_edge, direction):
     """Joins the listed fingers by a poly bar beyond the Activ edge, contacted past both row ends and
     strapped in Metal2 between them; source and drain stubs cross the bar in Metal1. Returns the strap height."""
@@ -472,8 +451,8 @@ def intcore():
     switch_l = 0.45
     switch_inner = INNER + 0.2
     x_nmos_switches = -(END + 2 * switch_l + 1.5 * switch_inner)
-    nmos_switches = strip(cell, x_nmos_switches, y_nmos_switches, 1.0, switch_l,
-                          ["vhold", "vint", "xd", "avdd"], ["pd_h", "dn", "dnb"], switch_inner)
+    nmos_switches = mos(cell, x_nmos_switches, y_nmos_switches, 1.0, switch_l,
+                          ["vhold", "vint", "xd", "avdd"], ["pd_h", "dn", "dnb"], inner=switch_inner)
     for x, net in nmos_switches["columns"]:
         if net == "xd":
             stub(cell, x, y_nmos_switches, y_xd)
@@ -499,8 +478,8 @@ def intcore():
     x_vint = column_of(nmos_switches, "vint")
     pmos_switches_width = 2 * END + 2 * switch_l + switch_inner
     x_pmos_switches = x_vint - pmos_switches_width + CONT_IN_ACTIV + CONT_SIZE / 2
-    pmos_switches = strip(cell, x_pmos_switches, y_pmos_switches, 1.0, switch_l,
-                          ["vss", "xu", "vint"], ["up", "upb"], switch_inner)
+    pmos_switches = mos(cell, x_pmos_switches, y_pmos_switches, 1.0, switch_l,
+                          ["vss", "xu", "vint"], ["up", "upb"], inner=switch_inner)
     for x, y in zip(pmos_switches["gates"], (y_up, y_upb)):
         head = gate_head(cell, x, y_pmos_switches, switch_l, -1)
         rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, head)
