@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NPROC := $(shell nproc)
 
-.PHONY: sim deps test unit layout signoff pending corner crossings model clean
+.PHONY: sim deps test unit layout signoff pending corner crossings model clean rules plots
 
 sim: deps
 	$(PYTHON) benches/convert.py
@@ -22,6 +22,20 @@ unit: deps
 # the drawn core into build/gds; gdstk comes from PyPI (the kit's KLayout Python has no gdstk)
 layout: deps
 	$(PYTHON) layout/core.py build/gds layout
+
+# ---- Layout-rule margins and datasheet plots ----
+
+DRAWN = cmp rslatch intcore
+
+# latch-up distance (LU.b) and space beside wide metal on each drawn cell, as margins; signoff's DRC judges
+rules: deps
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# the datasheet's plots into doc/; the wake plot reads a run of the wake bench at tt
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/masvif.sim.wake
+
+# ----
 
 # every configuration in signoff/ side by side; each prints its log, its exit status and its CPU time
 signoff:
@@ -60,6 +74,7 @@ test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "elapsed $$(( $$(date +%s) - start )) s on $(NPROC) cores"; \
