@@ -225,3 +225,9 @@ The bench was checked against two slips, each run once on the schematic at tt in
 
 - **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
+
+## Layout-rule margins
+
+`layout/rules.py` (`make rules`) measures LU.b and the wide-metal spaces on each drawn cell's GDS as margins. The layers come from the kit's KLayout layer properties (`sg13g2.lyp`) by name, and N+, ties and the p-well follow the kit deck's derivations.
+
+- **Our spaces and KLayout's differ where metal stands in part of the gap.** A one-off KLayout Python cross-check (not kept) gave the same LU.b distances (1.6, 1.5 and 10.05 um) and the same M1.e space in cmp (2.25 um) and M2.e space in intcore (0.26 um). It found no M1.e pair within 20 um in rslatch and intcore, where our script reports 12.1 and 3.165 um over free runs of 2.98 and 1.24 um. KLayout's shielded separation check drops an edge pair once any metal stands between the two edges, while our script keeps the longest part of the run that the gap leaves free. Both are far above 0.22 um, and signoff's DRC remains the judge.

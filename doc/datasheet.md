@@ -1,0 +1,160 @@
+# Masvif datasheet
+
+Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns a DC input of 1.3 to 1.5 V, such as the output of a four-wire bioimpedance front end, into one pulse a period at 1 to 2 MHz on a 1.2 V output. Every period is a whole number of cycles of the 50 MHz clock. A counter in the host (or the planned control) counts clocks over 64 periods, so the conversion result is a clock count. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V, the pulse logic on sg13g2 standard cells from dvdd = 1.08 to 1.32 V, over -40 to 85 C. Between readings the macro is held in power-down, where it draws 0.336 uA from avdd and dvdd at the fast corner (CI 41e4c0e, below).
+
+Inside, a V-to-I loop forces vin - vref across 40 kohm, mirrors copy that current up (13/8) and down (18/11) into 5 pF, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
+
+Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI 41e4c0e" is the clean-clone CI run of commit 41e4c0e (`.ci/run`, `signoff run` on each configuration), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics. Those figures will be replaced by a later run.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vin | in | analog | input, 1.3 to 1.5 V, from a source of up to 10 kohm |
+| vref | in | analog | 1.1 V reference. It sinks I_R = (vin - vref)/40 kohm (5 to 10 uA) and the ladder's 4.6 uA, also in power-down |
+| clk | in | dvdd | 50 MHz clock, 1.2 V CMOS |
+| pd | in | dvdd | power-down, active high, 1.2 V CMOS |
+| pulse | out | dvdd | one clock wide, launched by a clk rising edge, once a period on the top turn |
+| avdd | supply | | 3.0 to 3.6 V |
+| dvdd | supply | | 1.08 to 1.32 V |
+| vss | supply | | ground |
+
+The subcircuit is `masvif` in `cells/masvif.spice`, with the ports in the order `vin vref clk pd pulse avdd dvdd vss`.
+
+## Operation
+
+A conversion runs as follows:
+
+1. Hold pd high while the macro is not used. The clock may keep running.
+2. Release pd. The bias starts, the V-to-I loop settles and the first ramp starts from 0.5 V with the integrator going up. The integrator current is within 1 % of its settled value 0.76 us after release at the slow corner (CI 41e4c0e).
+3. Discard the first two periods after release, so that the count starts from a settled current and a running dither.
+4. Count clk rising edges from the third pulse after release to the 67th, which spans periods 3 to 66.
+5. Raise done and set pd again.
+
+At 1.3 V and the slow corner the 64 counted periods take 3164 clocks on the model's map (below), so a conversion takes about 66 us with the two discarded periods and the wake.
+
+pd may be set at any time, also mid-ramp. The hold switch then pulls vint to 0.5 V through the ladder's vhold tap. The time constant is about 0.36 us, the ladder's 60 kohm at vhold into the 5 pF of cint and the tap's 1 pF (the architecture's estimate is 0.3 us). From the top of the swing (1.09 V at fast) vint is within 5 mV of 0.5 V after about 1.7 us. We therefore state a minimum power-down time of 2 us before the next release. This is an estimate and is not yet measured. The pd bench enters power-down at 1.5 us and measures vint at 4 us, but does not print it yet.
+
+## Transfer
+
+The count measures the period, and each period carries a fixed overhead besides the two ramps: the dead time at both turns, the wait for a clock edge at each turn and the comparator and latch latency. The period is therefore
+
+period = a / (vin - vref) + b,   count = 64 period / T_clk,   vin = vref + a / (count T_clk / 64 - b)
+
+with T_clk = 20 ns and vref = 1.1 V. The overhead b bends 64 fclk / count away from a straight line in vin.
+
+We fitted a and b to the mean count over 16 release phases at 41 inputs from 1.3 to 1.5 V, on the clocked-turn map (`model/turnmap.py`) with the chosen design constants of `model/choose.py` (`CHOSEN`, calibrated on schematic block runs, doc/turn-map.md). This map is not yet the calibrated model that CI builds. `python3 doc/plots.py` prints the figures and draws the plots.
+
+| corner | a (ns V) | b (ns) | overhead from the averaged turn terms at 1.4 V (ns) | fit residue (ns) | 64 fclk / count off its best-fit line (% of span) |
+|---|---|---|---|---|---|
+| tt | 123.5 | 245.8 | 246.3 | 0.21 | 4.3 |
+| slow | 148.4 | 246.5 | 246.7 | 0.28 | 3.8 |
+| fast | 100.6 | 245.9 | 246.2 | 0.33 | 4.9 |
+
+The overhead is 2 x 5 clocks of dead time (200 ns), the edge waits (about 40 ns) and the latency (about 6 ns). It hardly moves with corner, while a follows R, C and the mirror ratios. A host that wants a straight reading must take b out with the formula above. a moves by some 20 % over the corners, so an absolute reading needs a calibration of a at a known input.
+
+Counts at tt (model, the same map, 16 release phases):
+
+| vin (V) | count, mean | count, range over phases | 64 fclk / count (MHz) |
+|---|---|---|---|
+| 1.3 | 2762.4 | 2755 to 2769 | 1.158 |
+| 1.4 | 2103.9 | 2100 to 2108 | 1.521 |
+| 1.5 | 1774.8 | 1757 to 1794 | 1.803 |
+
+The count falls monotonically with vin at every corner. The smallest step between neighbouring inputs 5 mV apart is 6, 10 and 4 counts at tt, slow and fast (worst of 16 phases, the same map).
+
+![transfer with its overhead term](transfer.png)
+
+![41-point count and its steps](count.png)
+
+## Specification and results
+
+Figures of the clean-clone CI run of commit 41e4c0e (to be replaced by a later run), from the README's results table. Each is the worst case over the corners the row names. "Core extracted" means the whole circuit with cmp, rslatch and intcore extracted and the other blocks as schematics. Rows marked stretch are printed and gate nothing.
+
+| row | limit | value | corner | source |
+|---|---|---|---|---|
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI 41e4c0e, core extracted |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI 41e4c0e, core extracted |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI 41e4c0e, core extracted |
+| wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 2 | slow | CI 41e4c0e, core extracted |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI 41e4c0e, core extracted |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI 41e4c0e, core extracted |
+| up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI 41e4c0e, core extracted |
+| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI 41e4c0e, core extracted |
+| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI 41e4c0e, core extracted |
+| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI 41e4c0e, core extracted |
+| active power at 1.5 V | <= 450 uW | 367.7 uW | tt | CI 41e4c0e, core extracted |
+| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI 41e4c0e, extracted |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI 41e4c0e, extracted |
+| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI 41e4c0e, schematic |
+| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI 41e4c0e, schematic |
+| model against transistors, up-ramp time at 1.4 V | <= 1 % | not yet measured | tt | the calibrated model is not built yet |
+| monotonic 41-point count | >= 1 count | not yet measured | all | the calibrated model is not built yet |
+| 41-point code linearity (printed) | none | not yet measured | all | the calibrated model is not built yet |
+| control bench, conversions at 1.3, 1.4, 1.5 V | 0 failures | not yet measured | | the control logic is not built yet |
+| control reset test, unknown outputs | 0 | not yet measured | | the control logic is not built yet |
+| control flow, routing and antenna violations | 0 | not yet measured | | the flow is not built yet |
+| control flow, slack at slow with 5 % derate | >= 0 ns | not yet measured | | the flow is not built yet |
+| control flow, slack at fast with 5 % derate | >= 0 ns | not yet measured | | the flow is not built yet |
+| latch inputs both active after release (project row) | 0 cycles | 0 | all | CI 41e4c0e, core extracted |
+| hi threshold in place (project row) | within 2 mV | -1.15 mV | tt | CI 41e4c0e, cmp extracted |
+| lo threshold in place, both end taps (project row) | within 2 mV | 0.08 mV | tt | CI 41e4c0e, cmp extracted |
+| dither code at 24 bottom turns against the design (project row) | 0 errors | 0 | tt | CI 41e4c0e, schematic |
+| lowest tap code in periods 3 to 10 (project row) | 0 | 0 | tt | CI 41e4c0e, core extracted |
+| highest tap code in periods 3 to 10 (project row) | 15 | 15 | tt | CI 41e4c0e, core extracted |
+| avdd current with dvdd absent (project row) | <= 1 uA | 0.004 uA | fast | CI 41e4c0e, core extracted |
+| vint away from 0.5 V with dvdd absent (project row) | <= 20 mV | 3.6 mV | slow | CI 41e4c0e, core extracted |
+| wake after dvdd comes up (project row) | >= 1 period | 2 | tt | CI 41e4c0e, core extracted |
+| V-to-I input offset sigma, 30 samples (project row) | <= 5 mV | 2.71 mV | tt | CI 41e4c0e, schematic |
+| drawn comparator offset sigma at 0.5 V, 30 samples (`signoff/cmp.toml`) | <= 10 mV | 4.48 mV | tt | CI 41e4c0e, extracted |
+| drawn latch steering errors (`signoff/rslatch.toml`) | 0 errors | 0 | all | CI 41e4c0e, extracted |
+| drawn core headroom, current shift at vint 0.46 and 1.04 V (`signoff/intcore.toml`) | <= 1 % | 0.167 % | slow | CI 41e4c0e, extracted |
+
+## Power and power-down
+
+| figure | value | source |
+|---|---|---|
+| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 367.7 uW | CI 41e4c0e, tt, core extracted |
+| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.028, dvdd 0.309 uA in a single-bench run) | CI 41e4c0e, fast, core extracted |
+| avdd current with dvdd absent | 0.004 uA | CI 41e4c0e, fast, core extracted |
+| current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
+
+In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current. That current is drawn from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
+
+## Wake
+
+The integrator current is within 1 % of its settled value 0.76 us after pd is released at the slow corner (CI 41e4c0e, worst of the three corners, core extracted). At tt the wake bench gives 0.509 us for the up current and 0.508 us for the down current (`signoff sim signoff/masvif.toml wake --corner tt` on commit 65aa319, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics, 12 s of CPU). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint.
+
+![wake transient at tt](wake.png)
+
+## Layout
+
+The drawn core is three cells, drawn by `layout/core.py` (`make layout`). Their areas are the bounding boxes of the GDS, from `make rules` on commit 65aa319.
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| cmp (one comparator, used twice) | 18.84 x 15.98 | 301.06 |
+| rslatch | 158.06 x 14.84 | 2345.61 |
+| intcore | 50.24 x 25.33 | 1272.58 |
+| drawn core, cmp twice | | 4220.31 |
+
+The other blocks are not drawn yet, so the macro's area is not yet known. The capacitors alone take about 3,300 um2 for cint and about 25,000 um2 for the ladder's 38 pF of decoupling, at the kit's 1.5 fF/um2.
+
+The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI 41e4c0e). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
+
+| rule | cmp | rslatch | intcore |
+|---|---|---|---|
+| LU.b: N+ Activ in the p-well to the nearest pSD substrate tie, at most 20 um | 1.600 um, margin 18.40 | 1.500 um, margin 18.50 | 10.050 um, margin 9.95 |
+| M1.e: Metal1 beside a line wider than 0.3 um, run above 1 um, at least 0.22 um | 2.250 um, margin 2.03 | 12.100 um, margin 11.88 | 3.165 um, margin 2.945 |
+| M2.e: Metal2 beside a line wider than 0.39 um, run above 1 um, at least 0.24 um | no shape wider than 0.39 um | no shape wider than 0.39 um | 0.260 um, margin 0.020 |
+| M3.e to M5.e, same rule on Metal3 to Metal5 | no shape wider than 0.39 um | no shape wider than 0.39 um | no shape wider than 0.39 um |
+| M1.f to M5.f: beside a line wider than 10 um, run above 10 um, at least 0.6 um | no shape wider than 10 um | no shape wider than 10 um | no shape wider than 10 um |
+| TM2.bR: TopMetal2 beside a line wider than 5 um, run above 50 um, at least 5 um | no shape wider than 5 um | no shape wider than 5 um | no shape wider than 5 um |
+
+The tightest is M2.e in intcore, 0.26 um between the yd strap (0.79 um wide, for two rows of vias) and the ncas bar above it, centred at (0.000, 5.200) um over a run of 17.25 um. A space counts over the part of its run where the gap holds no other metal, and the areas of N+ and ties follow the kit deck's derivations (nSD.block, pSD, NWell, PWell.block).
+
+## Later work
+
+- A second channel for the phase output.
+- The control logic (discard two periods, count over 64 periods with a 13-bit saturating counter and a time-out, done) and its flow.
+- The calibrated model, which will replace the map's figures above.
