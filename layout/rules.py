@@ -27,14 +27,14 @@ class SpacingRule:
 
 SPACING_RULES = (
     [SpacingRule("M1.e", "Metal1", 0.3, 1.0, 0.22), SpacingRule("M1.f", "Metal1", 10.0, 10.0, 0.6)]
-    + [SpacingRule(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)]
-    + [SpacingRule(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)]
+    + [rule for n in range(2, 6) for rule in (SpacingRule(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24),
+                                              SpacingRule(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6))]
     + [SpacingRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0)]
 )
 
 # KIT LAYERS, by their names in the layer map
 FRONT_LAYERS = ("Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block")
-METAL_LAYERS = tuple(f"{rule.layer}.drawing" for rule in SPACING_RULES)
+METAL_LAYERS = tuple(dict.fromkeys(f"{rule.layer}.drawing" for rule in SPACING_RULES))
 
 # NUMERICS (um)
 PRECISION = 1e-4          # coordinate grid of the boolean and offset operations
