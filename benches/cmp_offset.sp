@@ -47,11 +47,13 @@ let step = 0.032
 let n = 0
 
 * BINARY SEARCH
+* Steps up to 0.1 ns between edges: a 20 ps cap cost four times the CPU for a threshold
+* within 0.3 mV of it (cmp.toml, sample 1 at tt: 0.33, 0.42 and 0.58 mV at 20 ps, 0.2 and 0.1 ns).
 * Each step is a fresh two-clock run; the decision is read at the end of the second evaluate phase.
 * vd is v(inp) - v(inn); a high outp means the threshold lies below vd.
 while n < 12
   alter vint dc = 0.5 - vd
-  tran 20p 39n
+  tran 20p 39n 0 0.1n
   let last = length(time) - 1
   let decision = v(outp)[last] - v(outn)[last]
   if decision > 0
@@ -68,7 +70,7 @@ let vos_mv = vd * 1000
 * Second clock, 50 % of the falling clock to 50 % of the rising output, each direction once.
 while sign > -2
   alter vint dc = 0.5 - vd - 0.005 * sign
-  tran 20p 40n
+  tran 20p 40n 0 0.1n
   meas tran vclk find v(clk) at=5n > /dev/null
   let vmid = vclk / 2
   set vm = "$&vmid"

@@ -60,12 +60,14 @@ let step = 0.032
 let n = 0
 
 * BINARY SEARCH
+* Steps up to 0.1 ns between edges: a 20 ps cap cost four times the CPU for a threshold
+* within 0.3 mV of it (cmp.toml, sample 1 at tt: 0.33, 0.42 and 0.58 mV at 20 ps, 0.2 and 0.1 ns).
 * Each step is a fresh two-clock run; the decision is read at the end of the second evaluate phase.
 * vd is v(inp) - v(inn); a high outp means the threshold lies below vd.
 while n < 12
   alter vint_lo dc = 0.5 - vd_lo
   alter vint_hi dc = 1.0 + vd_hi
-  tran 20p 39n
+  tran 20p 39n 0 0.1n
   let last = length(time) - 1
   let dec_lo = v(outp_lo)[last] - v(outn_lo)[last]
   let dec_hi = v(outp_hi)[last] - v(outn_hi)[last]
@@ -92,7 +94,7 @@ let vos_hi_mv = vd_hi * 1000
 while sign > -2
   alter vint_lo dc = 0.5 - vd_lo - 0.005 * sign
   alter vint_hi dc = 1.0 + vd_hi + 0.005 * sign
-  tran 20p 40n
+  tran 20p 40n 0 0.1n
   meas tran vclk find v(clk_lo) at=5n
   let vmid = vclk / 2
   set vm = "$&vmid"

@@ -97,7 +97,7 @@ def whole(folder):
 def power(folder):
     time, (pulse, avdd_power, dvdd_power) = measure.read_table(folder / "power.dat", 3)
     edges = pulse_edges(time, pulse)
-    edges = edges[edges > 1.5e-6]
+    edges = edges[edges > 1.3e-6]
     if len(edges) < 3:
         raise measure.MeasureError(f"{len(edges)} pulses after the wake, three needed")
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -125,7 +125,7 @@ def span(folder):
 def seq(folder):
     time, (pulse,) = measure.read_table(folder / "seq.dat", 1)
     edges = pulse_edges(time, pulse)
-    early = edges[edges < 9.5e-6]
+    early = edges[edges < 6.5e-6]
     if len(early):
         raise measure.MeasureError(f"{len(early)} pulses before the release")
     measure.emit("periods", max(len(edges) - 1, 0))

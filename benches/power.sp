@@ -1,5 +1,5 @@
 Masvif active power at vin 1.5 V over whole output periods
-* avdd plus dvdd, averaged between two pulse edges after the wake has settled
+* avdd plus dvdd, averaged over the two periods after 1.3 us (the wake settles in about 0.5 us)
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -25,7 +25,7 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 3.4u
+tran 1n 2.75u
 let pa = -v(avdd) * i(Vdd)
 let pdv = -v(dvdd) * i(Vdv)
 wrdata power.dat v(pulse) pa pdv

@@ -63,9 +63,9 @@ XNds dirn dir_h 0 0 sg13_hv_nmos w=1u l=0.45u
 
 .control
 set num_threads=1
-save time v(clk_h) v(pd_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs)
+save time v(clk_h) v(pd_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd)
 tran 0.05n 900n
-linearize v(clk_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs)
+linearize v(clk_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd)
 
 let vdd_v = v(clk_h)[0]
 let vmid = 0.5*vdd_v
@@ -86,6 +86,26 @@ let t_turn_ns = 1e9*(tupf - tck1)
 let t_turn_bottom_ns = 1e9*(tdnf - tck2)
 let dead_top_clk = (tdnr - tck1)/tclk
 let dead_bottom_clk = (tupr - tck2)/tclk
+
+* STEERING OVERLAP
+* At a ramp's end the switch to vint opens before the dump closes (break before make) when
+* these are positive; the output pair's drain then jumps while vint is already cut off.
+meas tran tupbr when v(upb)=$&vmid rise=1 > /dev/null
+meas tran tdnbr when v(dnb)=$&vmid rise=1 > /dev/null
+let break_up_ns = 1e9*(tupf - tupbr)
+let break_dn_ns = 1e9*(tdnbr - tdnf)
+let ta = tupf - 2e-9
+let tb = tupf + 30e-9
+meas tran xu_a find v(xcore.xu) at=$&ta > /dev/null
+meas tran xu_b find v(xcore.xu) at=$&tb > /dev/null
+meas tran xu_pk max v(xcore.xu) from=$&ta to=$&tb > /dev/null
+let ta = tdnf - 2e-9
+let tb = tdnf + 30e-9
+meas tran xd_a find v(xcore.xd) at=$&ta > /dev/null
+meas tran xd_b find v(xcore.xd) at=$&tb > /dev/null
+meas tran xd_lo min v(xcore.xd) from=$&ta to=$&tb > /dev/null
+let xu_jump_v = xu_pk - max(xu_a, xu_b)
+let xd_jump_v = min(xd_a, xd_b) - xd_lo
 
 * SUPPLY CURRENT OF THE LATCH
 * Running: 20 clocks from 340 ns, with a top and a bottom turn and both dead times in them.
@@ -267,5 +287,9 @@ echo t_turn_ns = $&t_turn_ns
 echo t_turn_bottom_ns = $&t_turn_bottom_ns
 echo i_avg_ua = $&i_avg_ua
 echo i_pd_na = $&i_pd_na
+echo break_up_ns = $&break_up_ns
+echo break_dn_ns = $&break_dn_ns
+echo xu_jump_v = $&xu_jump_v
+echo xd_jump_v = $&xd_jump_v
 .endc
 .end

@@ -1,6 +1,7 @@
 Masvif span: one period at vin 1.3 V and one at 1.5 V, each from vint = 0.5 V
 * the macro wakes with vint held at 0.5 V; the first period is timed between the first two
 * rising crossings of 0.75 V by vint, after the wake has settled (wake bench)
+* each run stops soon after its second crossing: at 1.85 and 1.34 us at slow, the latest
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -25,10 +26,10 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 2.4u
+tran 1n 2.05u
 wrdata span13.dat v(xdut.vint)
 alter Vin dc = 1.5
-tran 1n 1.6u
+tran 1n 1.5u
 wrdata span15.dat v(xdut.vint)
 .endc
 .end

@@ -1,5 +1,6 @@
 Masvif whole circuit: wake at vin 1.5 V from a 10 kohm source, then run
 * pd released at 0.2 us; clk comes from a 1.2 V driver, pd through its source resistance
+* stops after the second pulse (1.59 us at slow): one whole period, two top turns, a bottom turn
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -24,7 +25,7 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 2.6u
+tran 1n 1.85u
 wrdata whole.dat v(pulse) v(xdut.hip) v(xdut.lop) v(xdut.vint) v(avdd) v(xdut.vl) v(xdut.dir_h)
 .endc
 .end

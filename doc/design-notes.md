@@ -225,6 +225,11 @@ The bench was checked against two slips, each run once on the schematic at tt in
 
 - **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
+- **CI over its CPU budget (209 CPU-minutes in the run of 41e4c0e).** A 0.6 us whole-circuit run at slow (ngspice `rusage all`) spent 90 % of its time loading devices: 4984 equations, 3949 time points, a quarter of them rejected, 4.2 iterations a point, about 3 CPU-minutes a simulated microsecond. We did not touch the simulator's tolerances. Cuts: span stops 0.2 us after its second crossing at slow (2.05 and 1.5 us in place of 2.4 and 1.6), whole after its second pulse (1.85 in place of 2.6 us), power averages the two periods after 1.3 us (2.75 in place of 3.4 us), the supply-sequence bench reads the dvdd-absent state at 4 to 5 us and releases pd 0.5 us after dvdd (8.05 in place of 11.8 us; at slow vint is 8.9 mV off the hold tap at 5 us against 3.6 mV at 7.5 us, the row allows 20), and both offset searches let the step grow to 0.1 ns between edges (a 20 ps cap cost four times the CPU for a threshold within 0.3 mV). At slow the new seq run took 9.8 CPU-minutes and whole 8.1.
+
+## Steering at the turns
+
+- **The steering is break before make at each ramp's end.** rslatch drives upb about 0.08 ns ahead of up, and dn about 0.07 ns ahead of dnb, so at the end of an up ramp the switch to vint (XSu) opens before the dump (XSud) closes, and the same at the end of a down ramp; at a ramp's start the order is make before break (0.08 to 0.12 ns). The steer bench of `rslatch.toml` now prints both gaps and the jump of the output pair's drains (`signoff sim signoff/rslatch.toml steer`, rslatch extracted, intcore schematic, its pair held by fixed gate voltages): gaps 0.073 to 0.080 ns (up) and 0.063 to 0.080 ns (down) over tt, slow and fast; xu jumps 0.39 to 0.65 V above its dump level and is back within 10 mV after 0.38 to 0.45 ns; xd dips 42 to 51 mV for under 0.1 ns (a copy of the bench saving xu and xd, run once at each corner, gave these; the committed bench gives 0.078 ns, 0.070 ns, 0.538 V and 0.051 V at tt). No fix: the jump comes after vint is cut off, its charge goes to the dump, and it settles within half a nanosecond of a five-clock (100 ns) dead time, so the next ramp starts from the same xu as without it. The only effect on vint is that the ramp stops about 0.08 ns earlier, which is part of the turn latency that the model takes from its block runs.
 
 ## Layout-rule margins
 
