@@ -67,3 +67,15 @@ test:
 
 clean:
 	rm -rf build
+
+# ---- Calibrated model ----
+.PHONY: conversions params
+
+# full conversions at 1.3, 1.4 and 1.5 V on the model, with the parameters of model/params_tt.json
+conversions: deps
+	$(PYTHON) -m model.convert
+
+# model/params_tt.json from a fresh run of the model bench at tt
+params:
+	$(SIGNOFF) sim signoff/masvif.toml model --corner tt
+	$(PYTHON) -m model.bench --save build/signoff/masvif.sim.model/spec/model/tt
