@@ -299,9 +299,11 @@ def decks(environment):
                       + select(0) + RAMP.format(hold_down=HOLD_DOWN, hold_span=HOLD_DOWN - HOLD_UP,
                                                 stop=ns(RELEASE + 160e-9), **release))
 
+    # 860 ns after release: the top and bottom turns and the next up ramp at slow, whose ramps
+    # are about 20 % slower than at tt
     result["loop"] = (HEAD.format(title="Masvif model: up ramp and two turns at 1.4 V", vin=1.4,
                                   wiring=wiring(ANALOG + NODE + ["Xrs"], {"Xrs": {"pd_h": "pd_rs"}}), **common)
-                      + select(8) + LOOP.format(hold_up=HOLD_UP, stop=ns(RELEASE + 740e-9), **release))
+                      + select(8) + LOOP.format(hold_up=HOLD_UP, stop=ns(RELEASE + 860e-9), **release))
 
     result["noise"] = (HEAD.format(title="Masvif model: noise of the V-to-I and the comparator", vin="1.4 ac 1",
                                    wiring=wiring(ANALOG), **common)

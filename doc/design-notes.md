@@ -225,3 +225,10 @@ The bench was checked against two slips, each run once on the schematic at tt in
 
 - **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
+
+## Calibrated model
+
+- **No noise output under KLU.** A `.noise` run with KLU, which every configuration selects, wrote no spectrum and no error. Fix: the model's noise deck says `.option sparse` after the header's options, which puts the Sparse solver back for that deck alone (its log reads "Using SPARSE 1.3").
+- **Per-device noise vectors missing.** ngspice keeps each device's share of the output noise only when the noise analysis is given a points-per-summary count. Fix: the comparator's noise run ends in `1`.
+- **Thresholds in place moved by a clock with the time step.** On a 1 mV a clock ramp, the lo threshold read 0.58 mV with a 1 ns step, 0.60 mV with 0.2 ns and 1.60 mV with 0.05 ns: the decision fell at under 1 mV of overdrive, so the deciding edge moved by one clock. Fix: 0.5 mV a clock and a 0.2 ns step, so the threshold is known to 0.25 mV; the other decks keep 1 ns, which moved the agreement ramp by 0.001 % and t_L by 0.06 ns.
+- **The loop run was too short at slow.** The ramps at slow are about 20 % slower, and the next up ramp after the bottom turn did not start within 740 ns of release. Fix: 860 ns.
