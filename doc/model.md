@@ -33,9 +33,9 @@ From `signoff sim signoff/masvif.toml model --corner C` (drawn cells extracted).
 | residue_rms_counts | 4.14 | 3.96 | 4.27 |
 | code_inl_pct (stretch row, printed) | 5.85 | 4.41 | 5.77 |
 | jitter_est_ps, one period at 1.4 V (estimate) | 595 | 601 | 537 |
-| CPU time of the bench (s, signoff included) | 112 | 123 | 118 |
+| CPU time of the bench (s, signoff included, machine shared) | 112 | 123 | 83 |
 
-The fast run used a loop run 120 ns shorter than the committed deck, which does not change its turns.
+`signoff sim` judges the tt-only rows at every corner it runs, so it reports model_ceff as missed at slow and fast, where cint follows the cap corner; in a full run those rows are judged at tt alone.
 
 - The smallest step depends on the phase count: 5, 2 and 2 counts at tt over 8, 16 and 64 phases, 5, 6 and 4 at slow, and 6, 4 and 2 at fast. Against a residue of about 4 counts rms, the row holds at every corner, but by chance, as doc/turn-map.md found on the schematic figures (B1).
 - code_inl_pct is the worst phase's largest deviation of 64 fclk / count from its best-fit line. It is larger than the 1 to 4 % of the plan's estimate, because the dead time of five clocks makes the turn overhead (F12) about 13 clocks of a 26 to 46 clock period.
@@ -52,7 +52,7 @@ Three project rows at tt hold the calibrated constants to their design values, s
 
 The ratio's band keeps the slopes at least 0.4 % away from the equal ratio, where the turn phase locks whatever the dither. The window's band is 1 % of every period. The C_eff band holds cint's edge terms (0.4 %), the plan's 60 to 100 fF of node (0.4 %) and the drawn cells' wiring.
 
-The planted fault `tests/faults/mirror_input_fingers.patch` writes the mirror's input with twelve fingers where eleven are meant, so I_d = 18/12 I_R and r = 0.923. It is aimed at model_ratio.
+The planted fault `tests/faults/mirror_input_fingers.patch` writes the mirror's input with twelve fingers where eleven are meant, so I_d = 18/12 I_R and r = 0.923. It is aimed at model_ratio. In signoff's fault check (`signoff run` of a development copy of the configuration holding this fault alone, `--only faults`) the faulty copy gave ratio_du = 0.9232 and failed model_ratio at tt. The same run moved min_step_counts to -2 and residue_rms_counts to 10.7, and left ramp_err_pct at 0.071 %, as the review expected (B5). The clean side of that check, which reruns every row at every corner, was stopped before it finished.
 
 ## Jitter estimate
 
