@@ -14,7 +14,6 @@ from model.calibrate import CLOCK, INPUTS, MeasureError, measure
 
 ROOT = calibrate.ROOT
 TOP = ROOT / "cells" / "masvif.spice"
-K_BOLTZMANN = 1.380649e-23
 
 # levels of the ramps, V
 BAND = (0.6, 0.9)           # C_eff slopes and the agreement ramp, centred on the DC sweep's 0.75 V
