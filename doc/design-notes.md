@@ -236,3 +236,10 @@ The bench was checked against two slips, each run once on the schematic at tt in
 `layout/rules.py` (`make rules`) measures LU.b and the wide-metal spaces on each drawn cell's GDS as margins. The layers come from the kit's KLayout layer properties (`sg13g2.lyp`) by name, and N+, ties and the p-well follow the kit deck's derivations.
 
 - **Our spaces and KLayout's differ where metal stands in part of the gap.** A one-off KLayout Python cross-check (not kept) gave the same LU.b distances (1.6, 1.5 and 10.05 um) and the same M1.e space in cmp (2.25 um) and M2.e space in intcore (0.26 um). It found no M1.e pair within 20 um in rslatch and intcore, where our script reports 12.1 and 3.165 um over free runs of 2.98 and 1.24 um. KLayout's shielded separation check drops an edge pair once any metal stands between the two edges, while our script keeps the longest part of the run that the gap leaves free. Both are far above 0.22 um, and signoff's DRC remains the judge.
+
+## Calibrated model
+
+- **No noise output under KLU.** A `.noise` run with KLU, which every configuration selects, wrote no spectrum and no error. Fix: the model's noise deck says `.option sparse` after the header's options, which puts the Sparse solver back for that deck alone (its log reads "Using SPARSE 1.3").
+- **Per-device noise vectors missing.** ngspice keeps each device's share of the output noise only when the noise analysis is given a points-per-summary count. Fix: the comparator's noise run ends in `1`.
+- **Thresholds in place moved by a clock with the time step.** On a 1 mV a clock ramp, the lo threshold read 0.58 mV with a 1 ns step, 0.60 mV with 0.2 ns and 1.60 mV with 0.05 ns: the decision fell at under 1 mV of overdrive, so the deciding edge moved by one clock. Fix: 0.5 mV a clock and a 0.2 ns step, so the threshold is known to 0.25 mV; the other decks keep 1 ns, which moved the agreement ramp by 0.001 % and t_L by 0.06 ns.
+- **The loop run was too short at slow.** The ramps at slow are about 20 % slower, and the next up ramp after the bottom turn did not start within 740 ns of release. Fix: 860 ns.
