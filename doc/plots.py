@@ -15,7 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import measure  # noqa: E402
-from model.choose import CHOSEN, CLOCK, CORNERS, INPUTS, VREF, phases  # noqa: E402
+from model import calibrate  # noqa: E402
+from model.choose import CLOCK, CORNERS, INPUTS, VREF, phases  # noqa: E402
 from model.turnmap import COUNTED, turns  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -30,10 +31,18 @@ class PlotError(Exception):
 
 
 # MODEL
-# The clocked-turn map with the chosen constants at each corner; a calibrated model takes its place here.
+# The calibrated model at each corner, from the committed generated files model/params_CORNER.json.
+
+PARAMS = {}
+
 
 def design(corner, vin):
-    return CHOSEN.design(CORNERS[corner], vin)
+    if corner not in PARAMS:
+        path = ROOT / "model" / f"params_{corner}.json"
+        if not path.exists():
+            raise PlotError(f"{path.relative_to(ROOT)} is missing; make it with the model bench at {corner}")
+        PARAMS[corner] = calibrate.load(path)
+    return calibrate.design(PARAMS[corner], vin)
 
 
 def counts(corner):
@@ -133,6 +142,7 @@ def model_figures():
             column = code[:, int(np.argmin(np.abs(INPUTS - vin)))]
             lines.append(f"  vin {vin:.1f} V: count {column.mean():.1f} (phases {column.min()} to {column.max()}),"
                          f" 64 fclk / count {64 / (column.mean() * CLOCK) * 1e-6:.4f} MHz")
+        lines.append(f"  parameters {PARAMS[corner]['generated']}")
     return lines
 
 
