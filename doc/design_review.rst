@@ -23,8 +23,7 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Major
      - The low threshold is dithered over 16 ladder taps 3 mV apart around 0.5 V, chosen once a period by a
        7-bit XNOR LFSR; I_d/I_u = 144/143. Chosen on the clocked-turn map (doc/turn-map.md).
-     - ``taps`` bench (row dither_sequence); model.min_step_counts is the model's row (pending, model not
-       calibrated in CI yet)
+     - ``taps`` bench (row dither_sequence); ``model`` bench, row monotonic (model.min_step_counts)
    * - F2
      - T13 = 2 T15 - B leaves the 1.5 V period less than a clock of room in 25 to 50 clocks.
      - Major
@@ -46,8 +45,9 @@ named in the README's results table. "Open" means the fix is not complete and th
      - cint's 5 pF plus 60 to 100 fF of node parasitics and the kick ripple swamp a 1 % agreement.
      - Major
      - C_eff of the whole vint node is taken from a block run (model/ceff.sp: 5.079 pF at tt, schematic);
-       the model is compared with transistors on the interpolated 1.4 V up ramp.
-     - model.ramp_err_pct (pending: the model is not calibrated in CI yet)
+       the model is compared with transistors on the interpolated 1.4 V up ramp. The ``model`` bench now takes
+       C_eff from its own ramp run at each corner (5.076 pF at tt, extracted core) and samples vint at fixed clock phases.
+     - ``model`` bench, row model_agreement (model.ramp_err_pct)
    * - F6
      - sg13g2_lgcp_1 toggles internally in power-down: about 1 uA at fast with the clock running.
      - Major
@@ -83,8 +83,9 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - F12
      - The turn overhead bends 64 fclk/count against vin by 1 to 4 % of span.
      - Minor
-     - The datasheet gives the transfer with its overhead term; the model reports the code linearity.
-     - model.code_inl_pct (pending: model and datasheet not built yet)
+     - The datasheet gives the transfer with its overhead term; the model reports the code linearity
+       (4.4 to 5.9 % of span with the five-clock dead time, whose overhead is about 13 clocks).
+     - ``model`` bench, model.code_inl_pct (stretch row, printed); doc/datasheet.md
    * - S1
      - The dither tap stepped on the top turn, while the lo comparator is in use, so vl is still settling
        when lo decides.
@@ -145,7 +146,10 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Chosen on the turn map (model, ``python3 -m model.choose``): smallest step 6, 10 and 4 counts at tt, slow and fast (16 phases) against a residue
        of about 5 counts rms. The smallest smooth step is 2.4 times the neighbour residue, short of the
        review's 3: monotonic on the map, but without that margin (88 % of 147 stress cases).
-     - model.min_step_counts at each corner (pending), doc/turn-map.md
+     - ``model`` bench, row monotonic (model.min_step_counts, 16 phases, with model.residue_rms_counts) at
+       each corner; doc/turn-map.md, doc/model.md. Calibrated from the extracted core the smallest step is 2, 6
+       and 4 counts at tt, slow and fast against about 4 counts rms of residue: met, but by chance, as this
+       finding foresaw
    * - B2
      - The dither moves each period's window; 25 to 50 and the slow span conflict.
      - Major
@@ -165,5 +169,7 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - B5
      - A model-moving fault is absorbed by calibration.
      - Major
-     - A project row comparing the calibrated constants with their design values, with the model.
-     - pending with the model
+     - Project rows at tt compare the calibrated constants with their design values: I_d/I_u (model_ratio),
+       the window (model_window), C_eff (model_ceff), with their tolerances and reasons in signoff/masvif.toml.
+     - ``model`` bench, rows model_ratio, model_window, model_ceff; fault tests/faults/mirror_input_fingers.patch
+       (12 mirror input fingers for 11: ratio 0.923, caught by model_ratio)
