@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NPROC := $(shell nproc)
 
-.PHONY: sim deps test unit layout signoff pending corner crossings model clean
+.PHONY: sim deps test unit layout signoff pending corner crossings model logic flow clean
 
 sim: deps
 	$(PYTHON) benches/convert.py
@@ -55,6 +55,15 @@ corner:
 # the corner crossings, outside CI
 crossings:
 	$(SIGNOFF) run benches/crossings.toml
+
+# CONTROL LOGIC
+# Icarus benches of the control on the turn map's pulse trains, then the OpenROAD flow and OpenSTA;
+# both write under build/
+logic: deps
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 test:
 	@start=$$(date +%s); status=0; \

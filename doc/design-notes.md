@@ -225,3 +225,8 @@ The bench was checked against two slips, each run once on the schematic at tt in
 
 - **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
+
+## Control logic
+
+- **The reset test read 17 unknown outputs at power-on.** Its `reset_n` was declared low from time 0, which Icarus does not treat as a falling edge, so the asynchronous clears never ran and every output stayed x until the first clock edge. Fix: `reset_n` starts unknown, as it is while the supply comes up, and falls at 0.5 ns; the test then reads no unknown output.
+- **The first flow run took 7 CPU-minutes.** With the default of one thread a core, global placement of about 240 cells ran 155 CPU-seconds in 25 s, where one thread needs about 2. Fix: `NUM_CORES = 1` in `flow/config.mk`, which brought the flow to 1.5 to 2.6 CPU-minutes in three runs here, most of it detailed routing.
