@@ -60,6 +60,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "flow"
     shutil.rmtree(work, ignore_errors=True)
+    if not os.environ.get("FLOW_HOME"):
+        raise RuntimeError("FLOW_HOME must name the OpenROAD flow scripts")
     flow_home = Path(os.environ["FLOW_HOME"])
 
     run(["bash", str(ROOT / "flow" / "run.sh"), str(work)], folder / "flow.log")
@@ -91,6 +93,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         sys.exit(1)
