@@ -243,3 +243,8 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **Per-device noise vectors missing.** ngspice keeps each device's share of the output noise only when the noise analysis is given a points-per-summary count. Fix: the comparator's noise run ends in `1`.
 - **Thresholds in place moved by a clock with the time step.** On a 1 mV a clock ramp, the lo threshold read 0.58 mV with a 1 ns step, 0.60 mV with 0.2 ns and 1.60 mV with 0.05 ns: the decision fell at under 1 mV of overdrive, so the deciding edge moved by one clock. Fix: 0.5 mV a clock and a 0.2 ns step, so the threshold is known to 0.25 mV; the other decks keep 1 ns, which moved the agreement ramp by 0.001 % and t_L by 0.06 ns.
 - **The loop run was too short at slow.** The ramps at slow are about 20 % slower, and the next up ramp after the bottom turn did not start within 740 ns of release. Fix: 860 ns.
+
+## Control logic
+
+- **The reset test read 17 unknown outputs at power-on.** Its `reset_n` was declared low from time 0, which Icarus does not treat as a falling edge, so the asynchronous clears never ran and every output stayed x until the first clock edge. Fix: `reset_n` starts unknown, as it is while the supply comes up, and falls at 0.5 ns; the test then reads no unknown output.
+- **The first flow run took 7 CPU-minutes.** With the default of one thread a core, global placement of about 240 cells ran 155 CPU-seconds in 25 s, where one thread needs about 2. Fix: `NUM_CORES = 1` in `flow/config.mk`, which brought the flow to 1.5 to 2.6 CPU-minutes in three runs here, most of it detailed routing.
