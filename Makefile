@@ -7,8 +7,11 @@ NPROC := $(shell nproc)
 
 .PHONY: sim deps test unit layout signoff pending corner crossings model clean rules plots logic flow
 
+# the whole circuit at tt, then full conversions on the calibrated model, and the same through the counter
 sim: deps
 	$(PYTHON) benches/convert.py
+	$(PYTHON) -m model.convert
+	$(PYTHON) benches/logic.py
 
 # the Python packages that the project imports, installed from PyPI when missing
 deps:
