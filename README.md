@@ -57,10 +57,10 @@ The corner crossings (`make crossings`) are recorded in doc/crossings.md.
 
 Two commands set everything up:
 
-- `make` installs the Python packages the project imports (NumPy, gdstk, pytest) if they are missing, simulates the whole circuit at typical (tt, 3.3 V, 27 C, schematic) and prints the period in clocks and the frequency at 1.3, 1.4 and 1.5 V. It takes a few minutes.
-- `make test` is CI (`.ci/run` installs what it needs and calls it): the unit tests of the measurement code and the turn map, `make layout`, then `signoff run` whole on each configuration in `signoff/` side by side, then the open items of `signoff/pending`, the CPU time of each configuration and the elapsed time.
+- `make` installs the Python packages the project imports (NumPy, gdstk, pytest) if they are missing, simulates the whole circuit at typical (tt, 3.3 V, 27 C, core schematic) and prints the period in clocks and the frequency at 1.3, 1.4 and 1.5 V, then runs full conversions at those inputs on the calibrated model (`model/params_tt.json`) and through the SystemVerilog control in Icarus, and prints the counts. It takes a few minutes.
+- `make test` is CI (`.ci/run` installs what it needs and calls it): the unit tests of the measurement code, the model and the flow's report readers, `make layout`, `make rules`, then `signoff run` whole on each configuration in `signoff/` side by side, then the open items of `signoff/pending`, the CPU time of each configuration and the elapsed time.
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification from the benches here; only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list). It also needs ngspice 45, KLayout, Magic and netgen as signoff uses them, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification from the benches here; only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list). It also needs ngspice 45, KLayout, Magic and netgen as signoff uses them, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (ahead of any older one on PATH), Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, and Python 3; `make plots` also needs matplotlib.
 
 Other targets:
 
@@ -69,6 +69,12 @@ Other targets:
 | `make layout` | draws cmp, rslatch and intcore with `layout/core.py` into `build/gds/`, and their PNG views into `layout/` |
 | `make corner BENCH=wake CORNER=slow` | one bench of `signoff/masvif.toml` at one corner |
 | `make model` | the clocked-turn map's figures of the chosen constants (`--all`: every candidate, `--sweep`: the grid) |
+| `make conversions` | full conversions at 1.3, 1.4 and 1.5 V on the calibrated model (`model/params_tt.json`) |
+| `make params` | runs the `model` bench at tt and writes `model/params_tt.json` from it (a generated file) |
+| `make logic` | the control's self-checking Icarus bench and its reset test |
+| `make flow` | the control through the stock OpenROAD flow (ihp-sg13g2, slow and fast Liberty), with slack and violations |
+| `make rules` | latch-up distance and wide-metal spacing of each drawn cell, as margins (`layout/rules.py`) |
+| `make plots` | the datasheet's plots from the calibrated model and a wake run (`doc/plots.py`) |
 | `make crossings` | the corner crossings of `benches/crossings.toml`, outside CI |
 
 | configuration | kind | what it judges |
@@ -117,9 +123,11 @@ Between the two runs the benches were changed to save only the vectors they read
 | folder | contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block; masvif.spice only wires them |
-| benches/ | one ngspice deck a row, the measurement code (measure.py, post.py, periods.py), the crossing configuration and the `make` driver |
+| benches/ | one ngspice deck a row, the command benches (periods, logic, flow), the Icarus benches, the measurement code (measure.py, post.py), the crossing configuration and the `make` driver |
 | layout/ | the gdstk script of the drawn core and a PNG view of each cell |
-| model/ | the clocked-turn map, the choice of the design constants, the C_eff deck |
+| model/ | the clocked-turn map, the choice of the design constants, the calibrated model (`bench.py`, `calibrate.py`, `convert.py`, generated `params_*.json`), the pulse trains for the control's bench |
+| rtl/ | the SystemVerilog control, one module a file, with its port table |
+| flow/ | the script, settings and constraints that run the control through OpenROAD-flow-scripts |
 | signoff/ | one configuration a signed-off unit, the locked limits, the pending list |
 | tests/ | tests of the measurement code and the model; cases/ holds their inputs, faults/ the planted faults |
-| doc/ | design notes (failures, cause and fix), the review table, the turn map and its plot |
+| doc/ | the datasheet and its plots, design notes (failures, cause and fix), the review table, the turn map, the model, the crossings |

@@ -1,6 +1,6 @@
 # Masvif datasheet
 
-Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns a DC input of 1.3 to 1.5 V, such as the output of a four-wire bioimpedance front end, into one pulse a period at 1 to 2 MHz on a 1.2 V output. Every period is a whole number of cycles of the 50 MHz clock. A counter in the host (or the planned control) counts clocks over 64 periods, so the conversion result is a clock count. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V, the pulse logic on sg13g2 standard cells from dvdd = 1.08 to 1.32 V, over -40 to 85 C. Between readings the macro is held in power-down, where it draws 0.336 uA from avdd and dvdd at the fast corner (CI 41e4c0e, below).
+Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns a DC input of 1.3 to 1.5 V, such as the output of a four-wire bioimpedance front end, into one pulse a period at 1 to 2 MHz on a 1.2 V output. Every period is a whole number of cycles of the 50 MHz clock. The control logic (`rtl/`, SystemVerilog) wakes the macro, counts clocks over 64 periods and holds the count, so the conversion result is a clock count. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V, the pulse logic on sg13g2 standard cells from dvdd = 1.08 to 1.32 V, over -40 to 85 C. Between readings the macro is held in power-down, where it draws well under 1 uA from avdd and dvdd (below).
 
 Inside, a V-to-I loop forces vin - vref across 40 kohm, mirrors copy that current up (13/8) and down (18/11) into 5 pF, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
 
@@ -21,47 +21,65 @@ Every figure below names its run and whether it comes from the model, the schema
 
 The subcircuit is `masvif` in `cells/masvif.spice`, with the ports in the order `vin vref clk pd pulse avdd dvdd vss`.
 
+## Control
+
+The control (`rtl/control.sv` with `rtl/reset_sync.sv` and `rtl/pulse_sample.sv`, 1.2 V sg13g2 standard cells) sits in the sensor chip beside the macro and drives its pd.
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz clock, the one the macro gets |
+| reset_n | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| start | in | 1 | a rising edge starts a conversion, a low level aborts one |
+| pulse | in | 1 | the macro's pulse, taken on the falling edge of clk (one clock of constant latency) |
+| pd | out | 1 | the macro's power-down input, 1 = asleep |
+| done | out | 1 | a conversion has ended (64 periods or a time-out); held until the next request |
+| count | out | 13 | clocks from the pulse that starts period 3 to the one that starts period 67, saturating at 8191 |
+| overflow | out | 1 | the count saturated |
+| timeout | out | 1 | no pulse for 256 clocks ended the conversion |
+
 ## Operation
 
 A conversion runs as follows:
 
-1. Hold pd high while the macro is not used. The clock may keep running.
-2. Release pd. The bias starts, the V-to-I loop settles and the first ramp starts from 0.5 V with the integrator going up. The integrator current is within 1 % of its settled value 0.76 us after release at the slow corner (CI 41e4c0e).
-3. Discard the first two periods after release, so that the count starts from a settled current and a running dither.
-4. Count clk rising edges from the third pulse after release to the 67th, which spans periods 3 to 66.
-5. Raise done and set pd again.
+1. pd is high while the macro is not used; the clock may keep running.
+2. A rising edge of start releases pd. The bias starts, the V-to-I loop settles and the first ramp starts from 0.5 V going up. The integrator current is within 1 % of its settled value within the wake time of the results table.
+3. The control discards the first two periods after release, so that the count starts from a settled current and a running dither.
+4. It counts clocks from the pulse that starts period 3 to the pulse that starts period 67: 64 periods.
+5. It raises done with the count, sets pd on the same edge and holds the count until the next request.
 
-At 1.3 V and the slow corner the 64 counted periods take 3164 clocks on the model's map (below), so a conversion takes about 66 us with the two discarded periods and the wake.
+Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; a conversion lasts about 2200 to 3300 clocks (44 to 66 us) with the wake and the two discarded periods. The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow.
 
-pd may be set at any time, also mid-ramp. The hold switch then pulls vint to 0.5 V through the ladder's vhold tap. The time constant is about 0.36 us, the ladder's 60 kohm at vhold into the 5 pF of cint and the tap's 1 pF (the architecture's estimate is 0.3 us). From the top of the swing (1.09 V at fast) vint is within 5 mV of 0.5 V after about 1.7 us. We therefore state a minimum power-down time of 2 us before the next release. This is an estimate and is not yet measured. The pd bench enters power-down at 1.5 us and measures vint at 4 us, but does not print it yet.
+pd may be set at any time, also mid-ramp. The hold switch then pulls vint to 0.5 V through the ladder's vhold tap. The time constant is about 0.36 us, the ladder's 60 kohm at vhold into the 5 pF of cint and the tap's 1 pF (the architecture's estimate is 0.3 us). From the top of the swing (1.09 V at fast) vint is within 5 mV of 0.5 V after about 1.7 us. We therefore state a minimum power-down time of 2 us before the next release. This is an estimate from those figures, not a measurement: the pd bench enters power-down at 1.5 us and reads vint at 4 us, but does not print it.
 
 ## Transfer
 
-The count measures the period, and each period carries a fixed overhead besides the two ramps: the dead time at both turns, the wait for a clock edge at each turn and the comparator and latch latency. The period is therefore
+The count measures the period, and each period carries a fixed overhead besides the two ramps: the dead time at both turns (five clocks each), the wait for a clock edge at each turn and the comparator and latch latency. The period is therefore
 
 period = a / (vin - vref) + b,   count = 64 period / T_clk,   vin = vref + a / (count T_clk / 64 - b)
 
-with T_clk = 20 ns and vref = 1.1 V. The overhead b bends 64 fclk / count away from a straight line in vin.
+with T_clk = 20 ns and vref = 1.1 V. The overhead b bends 64 fclk / count away from a straight line in vin (F12 of the design review).
 
-We fitted a and b to the mean count over 16 release phases at 41 inputs from 1.3 to 1.5 V, on the clocked-turn map (`model/turnmap.py`) with the chosen design constants of `model/choose.py` (`CHOSEN`, calibrated on schematic block runs, doc/turn-map.md). This map is not yet the calibrated model that CI builds. `python3 doc/plots.py` prints the figures and draws the plots.
+The figures below come from the calibrated model: the clocked-turn map (`model/turnmap.py`) with every parameter taken from block runs of the `model` bench at that corner, cmp, rslatch and intcore extracted (doc/model.md). The parameters are the committed generated files `model/params_tt.json`, `params_slow.json` and `params_fast.json`; a and b are fitted to the mean count over 16 release phases at 41 inputs from 1.3 to 1.5 V (`python3 doc/plots.py`).
 
-| corner | a (ns V) | b (ns) | overhead from the averaged turn terms at 1.4 V (ns) | fit residue (ns) | 64 fclk / count off its best-fit line (% of span) |
-|---|---|---|---|---|---|
-| tt | 123.5 | 245.8 | 246.3 | 0.21 | 4.3 |
-| slow | 148.4 | 246.5 | 246.7 | 0.28 | 3.8 |
-| fast | 100.6 | 245.9 | 246.2 | 0.33 | 4.9 |
+| corner | a (ns V) | b (ns) | overhead from the averaged turn terms at 1.4 V (ns) | 64 fclk / count off its best-fit line, mean over phases (% of span) |
+|---|---|---|---|---|
+| tt | 123.4 | 254.1 | 253.9 | 4.4 |
+| slow | 147.8 | 255.5 | 255.0 | 3.9 |
+| fast | 101.1 | 253.0 | 253.0 | 5.0 |
 
-The overhead is 2 x 5 clocks of dead time (200 ns), the edge waits (about 40 ns) and the latency (about 6 ns). It hardly moves with corner, while a follows R, C and the mirror ratios. A host that wants a straight reading must take b out with the formula above. a moves by some 20 % over the corners, so an absolute reading needs a calibration of a at a known input.
+b hardly moves with corner, while a follows R, C and the mirror ratios by some 20 %. A host that wants a straight reading takes b out with the formula above; an absolute reading needs a calibration of a at a known input.
 
-Counts at tt (model, the same map, 16 release phases):
+Full conversions on the calibrated model at tt (`make conversions`, `model/params_tt.json`), the same counts that the control's Icarus bench checks:
 
-| vin (V) | count, mean | count, range over phases | 64 fclk / count (MHz) |
+| vin (V) | count over 16 release phases | 64 fclk / count (MHz) | periods 3 to 66 (clocks) |
 |---|---|---|---|
-| 1.3 | 2762.4 | 2755 to 2769 | 1.158 |
-| 1.4 | 2103.9 | 2100 to 2108 | 1.521 |
-| 1.5 | 1774.8 | 1757 to 1794 | 1.803 |
+| 1.3 | 2782 to 2790 | 1.148 | 42 to 46 |
+| 1.4 | 2122 to 2141 | 1.503 | 32 to 36 |
+| 1.5 | 1792 to 1813 | 1.778 | 26 to 30 |
 
-The count falls monotonically with vin at every corner. The smallest step between neighbouring inputs 5 mV apart is 6, 10 and 4 counts at tt, slow and fast (worst of 16 phases, the same map).
+The count falls monotonically with vin at every corner on the model, but with little room: the smallest step between inputs 5 mV apart is 2, 6 and 4 counts at tt, slow and fast (worst of 16 release phases), against a residue of about 4 counts rms (results table). The count also moves by up to about 20 counts with the release phase at one input, which is the model's residue, not noise.
+
+The jitter is an estimate, since ngspice has no periodic noise analysis: from `.noise` of the V-to-I, the mirrors and a comparator at fixed operating points, about 0.6 ns rms a period at tt (results table), 3 % of a clock; over a conversion of 64 periods it adds about 5 ns rms, a quarter of a count, well under the residue. The comparator's share is taken at a DC point that likely reads high, and the latch's own noise is left out (doc/model.md).
 
 ![transfer with its overhead term](transfer.png)
 
