@@ -42,10 +42,6 @@ Cpulse pulse 0 10f                                  ; estimated load of the coun
 
 .save v(pulse) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 
-* whole-circuit run at ngspice's default reltol of 1e-3; the configuration's 5e-4 stays for the block
-* benches, whose figures are fractions of a millivolt or a percent (design notes, CI budget)
-.option reltol=1e-3
-
 .control
 set num_threads=1
 tran 1n {stop}

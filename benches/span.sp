@@ -24,10 +24,6 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 * only the vectors this deck reads: the whole circuit's every node would take about 1 GB
 .save v(xdut.vint)
 
-* whole-circuit run at ngspice's default reltol of 1e-3; the configuration's 5e-4 stays for the block
-* benches, whose figures are fractions of a millivolt or a percent (design notes, CI budget)
-.option reltol=1e-3
-
 .control
 set num_threads=1
 tran 1n 2.05u

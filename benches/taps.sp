@@ -33,10 +33,6 @@ Cclkh clk_h 0 15f                                   ; rslatch clock input and wi
 * only the vectors this deck reads: the whole circuit's every node would take about 1 GB
 .save v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
 
-* whole-circuit run at ngspice's default reltol of 1e-3; the configuration's 5e-4 stays for the block
-* benches, whose figures are fractions of a millivolt or a percent (design notes, CI budget)
-.option reltol=1e-3
-
 .control
 set num_threads=1
 tran 1n 3.25u

@@ -4,7 +4,7 @@ Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It 
 
 Inside, a V-to-I loop forces vin - vref across 40 kohm, mirrors copy that current up (13/8) and down (18/11) into 5 pF, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
 
-Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI 41e4c0e" is the clean-clone CI run of commit 41e4c0e (`.ci/run`, `signoff run` on each configuration), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics. Those figures will be replaced by a later run.
+Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI b11ed66" is the clean-clone CI run of commit b11ed66 (`.ci/run`, `signoff run` on each configuration, all four SIGNOFF PASS), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics. Later commits changed documents only.
 
 ## Ports
 
@@ -87,63 +87,63 @@ The jitter is an estimate, since ngspice has no periodic noise analysis: from `.
 
 ## Specification and results
 
-Figures of the clean-clone CI run of commit 41e4c0e (to be replaced by a later run), from the README's results table. Each is the worst case over the corners the row names. "Core extracted" means the whole circuit with cmp, rslatch and intcore extracted and the other blocks as schematics. Rows marked stretch are printed and gate nothing.
+Figures of the clean-clone CI run of commit b11ed66 (`spec/table.md` of each configuration). Each is the worst case over the corners the row names. "Core extracted" means the whole circuit with cmp, rslatch and intcore extracted and the other blocks as schematics. Rows marked stretch are printed and gate nothing.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI 41e4c0e, core extracted |
-| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI 41e4c0e, core extracted |
-| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI 41e4c0e, core extracted |
-| wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 2 | slow | CI 41e4c0e, core extracted |
-| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI 41e4c0e, core extracted |
-| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI 41e4c0e, core extracted |
-| up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI 41e4c0e, core extracted |
-| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI 41e4c0e, core extracted |
-| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI 41e4c0e, core extracted |
-| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI 41e4c0e, core extracted |
-| active power at 1.5 V | <= 450 uW | 367.7 uW | tt | CI 41e4c0e, core extracted |
-| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI 41e4c0e, extracted |
-| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI 41e4c0e, extracted |
-| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI 41e4c0e, schematic |
-| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI 41e4c0e, schematic |
-| model against transistors, up-ramp time at 1.4 V | <= 1 % | not yet measured | tt | the calibrated model is not built yet |
-| monotonic 41-point count | >= 1 count | not yet measured | all | the calibrated model is not built yet |
-| 41-point code linearity (printed) | none | not yet measured | all | the calibrated model is not built yet |
-| control bench, conversions at 1.3, 1.4, 1.5 V | 0 failures | not yet measured | | the control logic is not built yet |
-| control reset test, unknown outputs | 0 | not yet measured | | the control logic is not built yet |
-| control flow, routing and antenna violations | 0 | not yet measured | | the flow is not built yet |
-| control flow, slack at slow with 5 % derate | >= 0 ns | not yet measured | | the flow is not built yet |
-| control flow, slack at fast with 5 % derate | >= 0 ns | not yet measured | | the flow is not built yet |
-| latch inputs both active after release (project row) | 0 cycles | 0 | all | CI 41e4c0e, core extracted |
-| hi threshold in place (project row) | within 2 mV | -1.15 mV | tt | CI 41e4c0e, cmp extracted |
-| lo threshold in place, both end taps (project row) | within 2 mV | 0.08 mV | tt | CI 41e4c0e, cmp extracted |
-| dither code at 24 bottom turns against the design (project row) | 0 errors | 0 | tt | CI 41e4c0e, schematic |
-| lowest tap code in periods 3 to 10 (project row) | 0 | 0 | tt | CI 41e4c0e, core extracted |
-| highest tap code in periods 3 to 10 (project row) | 15 | 15 | tt | CI 41e4c0e, core extracted |
-| avdd current with dvdd absent (project row) | <= 1 uA | 0.004 uA | fast | CI 41e4c0e, core extracted |
-| vint away from 0.5 V with dvdd absent (project row) | <= 20 mV | 3.6 mV | slow | CI 41e4c0e, core extracted |
-| wake after dvdd comes up (project row) | >= 1 period | 2 | tt | CI 41e4c0e, core extracted |
-| V-to-I input offset sigma, 30 samples (project row) | <= 5 mV | 2.71 mV | tt | CI 41e4c0e, schematic |
-| drawn comparator offset sigma at 0.5 V, 30 samples (`signoff/cmp.toml`) | <= 10 mV | 4.48 mV | tt | CI 41e4c0e, extracted |
-| drawn latch steering errors (`signoff/rslatch.toml`) | 0 errors | 0 | all | CI 41e4c0e, extracted |
-| drawn core headroom, current shift at vint 0.46 and 1.04 V (`signoff/intcore.toml`) | <= 1 % | 0.167 % | slow | CI 41e4c0e, extracted |
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI b11ed66, core extracted |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI b11ed66, core extracted |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI b11ed66, core extracted |
+| wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | CI b11ed66, core extracted |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI b11ed66, core extracted |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI b11ed66, core extracted |
+| up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI b11ed66, core extracted |
+| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI b11ed66, core extracted |
+| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI b11ed66, core extracted |
+| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI b11ed66, core extracted |
+| active power at 1.5 V | <= 450 uW | 366.7 uW | tt | CI b11ed66, core extracted |
+| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI b11ed66, extracted |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI b11ed66, extracted |
+| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI b11ed66, schematic |
+| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI b11ed66, schematic |
+| model against transistors, up-ramp time at 1.4 V | <= 1 % | 0.070 % | tt | CI b11ed66, model calibrated on the core extracted |
+| monotonic 41-point count, worst of 16 release phases | >= 1 count | 2 (slow 6, fast 4; residue about 4 counts rms) | tt | CI b11ed66, model |
+| 41-point code linearity (printed) | none | 4.41 to 5.85 % of span | all | CI b11ed66, model |
+| control bench, conversions at 1.3, 1.4, 1.5 V and the other cases | 0 failures | 0 | | CI b11ed66, RTL in Icarus |
+| control reset test, unknown outputs | 0 | 0 | | CI b11ed66, RTL in Icarus |
+| control flow, routing and antenna violations | 0 | 0 | | CI b11ed66, routed |
+| control flow, slack at slow with 5 % derate | >= 0 ns | 0.61 ns | | CI b11ed66, routed, flow parasitics |
+| control flow, slack at fast with 5 % derate | >= 0 ns | 0.28 ns | | CI b11ed66, routed, flow parasitics |
+| latch inputs both active after release (project row) | 0 cycles | 0 | all | CI b11ed66, core extracted |
+| hi threshold in place (project row) | within 2 mV | -1.15 mV | tt | CI b11ed66, cmp extracted |
+| lo threshold in place, both end taps (project row) | within 2 mV | 0.08 mV | tt | CI b11ed66, cmp extracted |
+| dither code at 24 bottom turns against the design (project row) | 0 errors | 0 | tt | CI b11ed66, schematic |
+| lowest tap code in periods 3 to 10 (project row) | 0 | 0 | tt | CI b11ed66, core extracted |
+| highest tap code in periods 3 to 10 (project row) | 15 | 15 | tt | CI b11ed66, core extracted |
+| avdd current with dvdd absent (project row) | <= 1 uA | 0.003 uA | fast | CI b11ed66, core extracted |
+| vint away from 0.5 V with dvdd absent, read at 5 us (project row) | <= 20 mV | 8.9 mV | slow | CI b11ed66, core extracted |
+| wake after dvdd comes up (project row) | >= 1 period | 1 | tt, slow | CI b11ed66, core extracted |
+| V-to-I input offset sigma, 30 samples (project row) | <= 5 mV | 2.71 mV | tt | CI b11ed66, schematic |
+| drawn comparator offset sigma at 0.5 V, 30 samples (`signoff/cmp.toml`) | <= 10 mV | 4.39 mV | tt | CI b11ed66, extracted |
+| drawn latch steering errors (`signoff/rslatch.toml`) | 0 errors | 0 | all | CI b11ed66, extracted |
+| drawn core headroom, current shift at vint 0.46 and 1.04 V (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | CI b11ed66, extracted |
 
 ## Power and power-down
 
 | figure | value | source |
 |---|---|---|
-| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 367.7 uW | CI 41e4c0e, tt, core extracted |
-| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.028, dvdd 0.309 uA in a single-bench run) | CI 41e4c0e, fast, core extracted |
-| avdd current with dvdd absent | 0.004 uA | CI 41e4c0e, fast, core extracted |
+| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 366.7 uW | CI b11ed66, tt, core extracted |
+| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.028, dvdd 0.309 uA in a single-bench run) | CI b11ed66, fast, core extracted |
+| avdd current with dvdd absent | 0.003 uA | CI b11ed66, fast, core extracted |
 | current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
 
 In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current. That current is drawn from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
 
 ## Wake
 
-The integrator current is within 1 % of its settled value 0.76 us after pd is released at the slow corner (CI 41e4c0e, worst of the three corners, core extracted). At tt the wake bench gives 0.509 us for the up current and 0.508 us for the down current (`signoff sim signoff/masvif.toml wake --corner tt` on commit 65aa319, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics, 12 s of CPU). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint.
+The integrator current is within 1 % of its settled value 0.51 us after pd is released at tt, 0.76 us at slow and 0.56 us at fast (wake bench, CI b11ed66, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
 
-![wake transient at tt](wake.png)
+![wake transient at slow](wake.png)
 
 ## Layout
 
@@ -158,7 +158,7 @@ The drawn core is three cells, drawn by `layout/core.py` (`make layout`). Their 
 
 The other blocks are not drawn yet, so the macro's area is not yet known. The capacitors alone take about 3,300 um2 for cint and about 25,000 um2 for the ladder's 38 pF of decoupling, at the kit's 1.5 fF/um2.
 
-The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI 41e4c0e). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
+The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI b11ed66). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
 
 | rule | cmp | rslatch | intcore |
 |---|---|---|---|
@@ -174,5 +174,5 @@ The tightest is M2.e in intcore, 0.26 um between the yd strap (0.79 um wide, for
 ## Later work
 
 - A second channel for the phase output.
-- The control logic (discard two periods, count over 64 periods with a 13-bit saturating counter and a time-out, done) and its flow.
-- The calibrated model, which will replace the map's figures above.
+- The rest of the macro drawn (bias, V-to-I, mirror, ladder, cint, shifters, pulsegen), so that its area and every row come from an extracted layout.
+- The count corrected for the overhead term b in the control.

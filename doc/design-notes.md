@@ -226,6 +226,7 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **The power-down bench's operating point failed without rshunt.** It was the only whole-circuit bench that started awake; at fast its operating point fell back to a failed transient one ("trouble with node pd") in the first CI run without rshunt (commit c8663c6). Fix: it starts in power-down, where every node has a level, wakes at 0.1 us and powers down again at 1.5 us; 0.336 uA at fast (avdd 0.028, dvdd 0.309), `signoff sim signoff/masvif.toml pd --corner fast`.
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
 - **CI over its CPU budget (209 CPU-minutes in the run of 41e4c0e).** A 0.6 us whole-circuit run at slow (ngspice `rusage all`) spent 90 % of its time loading devices: 4984 equations, 3949 time points, a quarter of them rejected, 4.2 iterations a point, about 3 CPU-minutes a simulated microsecond. We did not touch the simulator's tolerances. Cuts: span stops 0.2 us after its second crossing at slow (2.05 and 1.5 us in place of 2.4 and 1.6), whole after its second pulse (1.85 in place of 2.6 us), power averages the two periods after 1.3 us (2.75 in place of 3.4 us), the supply-sequence bench reads the dvdd-absent state at 4 to 5 us and releases pd 0.5 us after dvdd (8.05 in place of 11.8 us; at slow vint is 8.9 mV off the hold tap at 5 us against 3.6 mV at 7.5 us, the row allows 20), and both offset searches let the step grow to 0.1 ns between edges (a 20 ps cap cost four times the CPU for a threshold within 0.3 mV). At slow the new seq run took 9.8 CPU-minutes and whole 8.1.
+- **Still over the budget after the cuts (221 CPU-minutes in the CI run of b11ed66).** With the model, logic and flow benches in, the four configurations took 212.4 (masvif), 3.3 (cmp), 0.8 (intcore) and 5.5 (rslatch) CPU-minutes, 50.6 minutes elapsed on 8 cores; by the run folders, periods took about 71 CPU-minutes, span 54, whole 28, seq 27, power 12 and pd 12, the model bench 4 and the flow 3. The whole-circuit transient is the cost. On the 0.6 us run at slow, ngspice's default reltol of 1e-3 took 2842 time points and 12128 iterations against 3949 and 16622 at 5e-4, and 69 against 90 CPU-seconds, run side by side. Tried: the whole-circuit benches (span, periods, whole, seq, power, pd, taps) set reltol back to 1e-3 in the deck, the block benches keeping 5e-4. In the clean-clone CI run of 25ed306 that cut masvif to 135 CPU-minutes and the run to 32 minutes, but span at slow and power at tt stopped with "timestep too small" at node clk (0.84 and 1.32 us), the failure that KLU and 1 fF a node had cured at 5e-4. Reverted: every bench runs at 5e-4 again, as in the CI run of b11ed66, and the budget stays open (signoff/pending, ci_budget).
 
 ## Steering at the turns
 
