@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 41e4c0e (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration). Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 41e4c0e (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration) unless marked b11ed66: the clean-clone CI run of commit b11ed66, in which all four configurations gave SIGNOFF PASS (the rows that run unchanged benches gave the same figures; seq and the cmp.toml offset were re-timed there). Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -47,7 +47,13 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.004 uA | fast | core extracted | met |
 | vint held near 0.5 V with dvdd absent (project row, F8) | <= 20 mV | 3.6 mV | slow | core extracted | met |
 | wake after dvdd comes up (project row, F8) | >= 1 period | 2 | tt | core extracted | met |
-| model rows, logic and flow rows | | | | | not built, in signoff/pending |
+| model against transistors, up ramp at 1.4 V (b11ed66) | <= 1 % | 0.070 % | tt | model calibrated on the core extracted | met |
+| monotonic 41-point count, worst of 16 phases (b11ed66) | >= 1 count | 2 (slow 6, fast 4) | tt | model | met, by chance against about 4 counts rms of residue (B1) |
+| code linearity (b11ed66, printed) | none | 5.85 % of span | tt | model | stretch |
+| calibrated constants at tt: I_d/I_u, window, C_eff (project rows, B5; b11ed66) | 1.004-1.010, 0.495-0.505 V, 4.98-5.18 pF | 1.0072, 0.5002 V, 5.076 pF | tt | model | met |
+| control bench, reset test (b11ed66) | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
+| control flow: violations, slack slow / fast with 5 % derate (b11ed66) | 0, >= 0 ns | 0, 0.61 / 0.28 ns | | routed | met |
+| vint near 0.5 V with dvdd absent, read at 5 us (b11ed66) | <= 20 mV | 8.9 mV | slow | core extracted | met |
 
 The clocked-turn map (`make model`, doc/turn-map.md, model figures calibrated on schematic block runs) gives, for the chosen constants, periods 3 to 66 of 40 to 46 and 26 to 30 clocks at tt over 16 release phases, a slow span of 0.563 MHz at the worst of 64 phases, and a smallest step of the 41-point 64-period count of 6, 10 and 4 counts at tt, slow and fast; every one of 30 mismatch samples keeps its periods inside 25 to 50.
 
@@ -88,7 +94,7 @@ Other targets:
 
 CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 1 to 2 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4; more while other runs share the machine), so the benches that run it are cut to the periods they use.
 
-Measured in the clean-clone CI run of commit 41e4c0e on 8 cores: 41 minutes elapsed; CPU time 196.7 minutes for `masvif.toml`, 7.4 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 209 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench below are from the run folders' times of the CI run of commit c8663c6 (one ngspice thread each, with the other runs on the machine), before the benches saved only the vectors they read:
+Measured in the clean-clone CI run of commit b11ed66 on 8 cores, with the model, logic and flow benches in: 50.6 minutes elapsed; CPU time 212.4 minutes for `masvif.toml`, 3.3 for `cmp.toml`, 5.5 for `rslatch.toml` and 0.8 for `intcore.toml`, 221 in all, still over the budget (signoff/pending, `ci_budget`; design notes). Before, in the run of commit 41e4c0e: 41 minutes elapsed; CPU time 196.7 minutes for `masvif.toml`, 7.4 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 209 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench below are from the run folders' times of the CI run of commit c8663c6 (one ngspice thread each, with the other runs on the machine), before the benches saved only the vectors they read:
 
 | bench | runs | minutes | budget, minutes |
 |---|---|---|---|
