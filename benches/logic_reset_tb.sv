@@ -45,11 +45,9 @@ module logic_reset_tb;
       pulse <= edges % 30 == 0;
     end
 
-  initial begin
-    // RESET FROM POWER-ON, INPUTS UNKNOWN
-    #0.5 reset_n = 1'b0;
-    #0.5 look("reset asserted, no clock edge yet");
-    watching = 1'b1;
+  // RESET RELEASED, INPUTS DEFINED
+  // four edges in reset, released between edges, then ten edges to settle
+  task automatic release_reset();
     repeat (4) @(posedge clk);
     @(negedge clk) begin
       reset_n = 1'b1;
@@ -57,6 +55,14 @@ module logic_reset_tb;
       pulse = 1'b0;
     end
     repeat (10) @(posedge clk);
+  endtask
+
+  initial begin
+    // RESET FROM POWER-ON, INPUTS UNKNOWN
+    #0.5 reset_n = 1'b0;
+    #0.5 look("reset asserted, no clock edge yet");
+    watching = 1'b1;
+    release_reset();
 
     // A CONVERSION, THEN RESET IN THE NEXT ONE
     @(negedge clk) start = 1'b1;
@@ -68,13 +74,7 @@ module logic_reset_tb;
     #1 look("reset asserted between edges");
     start = 1'bx;
     pulse = 1'bx;
-    repeat (4) @(posedge clk);
-    @(negedge clk) begin
-      reset_n = 1'b1;
-      start = 1'b0;
-      pulse = 1'b0;
-    end
-    repeat (10) @(posedge clk);
+    release_reset();
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -18,42 +18,41 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 41e4c0e (`.ci/run`, 2026-12-24; `spec/table.md` of each configuration) unless marked b11ed66: the clean-clone CI run of commit b11ed66, in which all four configurations gave SIGNOFF PASS (the rows that run unchanged benches gave the same figures; seq and the cmp.toml offset were re-timed there). Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit b11ed66 (`.ci/run`, 2026-12-24, empty HOME; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | core extracted | met |
 | periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | core extracted | met |
 | periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | core extracted | met |
-| wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 2 | slow | core extracted | met |
+| wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | core extracted | met |
 | up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | core extracted | met (stretch met) |
 | down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | core extracted | met (stretch met) |
 | wake to 1 % of settled current | <= 2 us | 0.76 us | slow | core extracted | met (stretch 1.2 us met) |
 | power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.028, dvdd 0.309 in a single-bench run) | fast | core extracted | met |
-| active power at 1.5 V | <= 450 uW | 367.7 uW | tt | core extracted | met |
+| active power at 1.5 V | <= 450 uW | 366.7 uW | tt | core extracted | met |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | extracted | met |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | schematic | met |
 | bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | schematic | met |
-| drawn comparator offset sigma (`signoff/cmp.toml`), 30 samples | <= 10 mV | 4.48 mV | tt | extracted | met, SIGNOFF PASS |
+| drawn comparator offset sigma (`signoff/cmp.toml`), 30 samples | <= 10 mV | 4.39 mV | tt | extracted | met, SIGNOFF PASS |
 | drawn latch steering (`signoff/rslatch.toml`) | 0 errors | 0 | all | extracted | met, SIGNOFF PASS |
-| drawn core headroom (`signoff/intcore.toml`) | <= 1 % | 0.167 % | slow | extracted | met, SIGNOFF PASS |
+| drawn core headroom (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | extracted | met, SIGNOFF PASS |
 | latch inputs both active (project row, F3) | 0 cycles | 0 | all | core extracted | met |
 | hi threshold in place (project row, F4) | within 2 mV | -1.15 mV | tt | cmp extracted | met |
 | lo threshold in place, both end taps (project row, F4) | within 2 mV | 0.08 mV | tt | cmp extracted | met |
 | dither code at 24 bottom turns against the design (project row, B3) | 0 errors | 0 | tt | schematic | met |
 | end taps in periods 3 to 10 (project rows, B2) | codes 0 and 15 | 0 and 15 | tt | core extracted | met |
 | V-to-I input offset sigma, 30 samples (project row, R1) | <= 5 mV | 2.71 mV | tt | schematic | met |
-| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.004 uA | fast | core extracted | met |
-| vint held near 0.5 V with dvdd absent (project row, F8) | <= 20 mV | 3.6 mV | slow | core extracted | met |
-| wake after dvdd comes up (project row, F8) | >= 1 period | 2 | tt | core extracted | met |
-| model against transistors, up ramp at 1.4 V (b11ed66) | <= 1 % | 0.070 % | tt | model calibrated on the core extracted | met |
-| monotonic 41-point count, worst of 16 phases (b11ed66) | >= 1 count | 2 (slow 6, fast 4) | tt | model | met, by chance against about 4 counts rms of residue (B1) |
-| code linearity (b11ed66, printed) | none | 5.85 % of span | tt | model | stretch |
-| calibrated constants at tt: I_d/I_u, window, C_eff (project rows, B5; b11ed66) | 1.004-1.010, 0.495-0.505 V, 4.98-5.18 pF | 1.0072, 0.5002 V, 5.076 pF | tt | model | met |
-| control bench, reset test (b11ed66) | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
-| control flow: violations, slack slow / fast with 5 % derate (b11ed66) | 0, >= 0 ns | 0, 0.61 / 0.28 ns | | routed | met |
-| vint near 0.5 V with dvdd absent, read at 5 us (b11ed66) | <= 20 mV | 8.9 mV | slow | core extracted | met |
+| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.003 uA | fast | core extracted | met |
+| wake after dvdd comes up (project row, F8) | >= 1 period | 1 | tt, slow | core extracted | met |
+| model against transistors, up ramp at 1.4 V | <= 1 % | 0.070 % | tt | model calibrated on the core extracted | met |
+| monotonic 41-point count, worst of 16 phases | >= 1 count | 2 (slow 6, fast 4) | tt | model | met, by chance against about 4 counts rms of residue (B1) |
+| code linearity (printed) | none | 5.85 % of span | tt | model | stretch |
+| calibrated constants at tt: I_d/I_u, window, C_eff (project rows, B5) | 1.004-1.010, 0.495-0.505 V, 4.98-5.18 pF | 1.0072, 0.5002 V, 5.076 pF | tt | model | met |
+| control bench, reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
+| control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.61 / 0.28 ns | | routed | met |
+| vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |
 
 The clocked-turn map (`make model`, doc/turn-map.md, model figures calibrated on schematic block runs) gives, for the chosen constants, periods 3 to 66 of 40 to 46 and 26 to 30 clocks at tt over 16 release phases, a slow span of 0.563 MHz at the worst of 64 phases, and a smallest step of the 41-point 64-period count of 6, 10 and 4 counts at tt, slow and fast; every one of 30 mismatch samples keeps its periods inside 25 to 50.
 

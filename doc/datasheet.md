@@ -47,7 +47,7 @@ A conversion runs as follows:
 4. It counts clocks from the pulse that starts period 3 to the pulse that starts period 67: 64 periods.
 5. It raises done with the count, sets pd on the same edge and holds the count until the next request.
 
-Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; a conversion lasts about 2200 to 3300 clocks (44 to 66 us) with the wake and the two discarded periods. The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow.
+Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; with the wake (about 50 clocks to the first pulse) and the two discarded periods a conversion lasts about 1900 to 3350 clocks (38 to 67 us). The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow.
 
 pd may be set at any time, also mid-ramp. The hold switch then pulls vint to 0.5 V through the ladder's vhold tap. The time constant is about 0.36 us, the ladder's 60 kohm at vhold into the 5 pF of cint and the tap's 1 pF (the architecture's estimate is 0.3 us). From the top of the swing (1.09 V at fast) vint is within 5 mV of 0.5 V after about 1.7 us. We therefore state a minimum power-down time of 2 us before the next release. This is an estimate from those figures, not a measurement: the pd bench enters power-down at 1.5 us and reads vint at 4 us, but does not print it.
 
