@@ -25,11 +25,12 @@ XR1 t1 t0 vss rppd w=1u l=2.27u
 XRg t0 vss vss rppd w=1u l=39.22u b=9
 
 * DECOUPLING
-* vh carries about the vint node's 5 pF, so a comparator's kick moves both of its inputs alike.
+* vh carries twice the vint node's 5 pF: with 5 pF the kick still left vh 1.7 mV low at the deciding
+* edge at ff, 3.6 V, -40 C (hi threshold -2.11 mV); 10 pF halves that ripple (design notes).
 * Every dither tap has its own 2 pF ahead of the selector: a single cap at vl, behind the taps'
 * 59 kohm, left 3.9 mV of kick ripple and did not settle between a tap step and the next lo
 * decision at 1.5 V (design notes).
-XCh vh vss cap_cmim w=57.5u l=57.5u                        ; 5 pF
+XCh vh vss cap_cmim w=81.5u l=81.5u                        ; 10 pF
 XCx vhold vss cap_cmim w=25.8u l=25.8u                     ; 1 pF, the hold target
 XCt0 t0 vss cap_cmim w=36.5u l=36.5u                       ; 2 pF a tap
 XCt1 t1 vss cap_cmim w=36.5u l=36.5u
