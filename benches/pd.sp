@@ -1,5 +1,7 @@
 Masvif power-down current with the clock running
-* starts in power-down, wakes at 0.1 us, powers down at 1.5 us; avdd and dvdd read apart from 3 to 4 us
+* starts in power-down, wakes at 0.1 us and powers down at 1 us, after its first top and bottom
+* turns (0.58 and 0.82 us at fast); avdd and dvdd are read apart from 2.5 to 3.5 us, 1.5 us
+* into the power-down, as before at 3 to 4 us with the power-down at 1.5 us
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -9,7 +11,7 @@ Vdrv vdrv 0 {dvdd}                                  ; the driver's own supply, k
 Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
 Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip
-Vpd pd_s 0 pwl(0 {dvdd} 0.1u {dvdd} 0.1003u 0 1.5u 0 1.5003u {dvdd})
+Vpd pd_s 0 pwl(0 {dvdd} 0.1u {dvdd} 0.1003u 0 1u 0 1.0003u {dvdd})
 Rpd pd_s pd 1k
 Cpdn pd 0 10f                              ; estimated pd net
 Vref vref_s 0 1.1
@@ -25,17 +27,20 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 4u
+tran 1n 3.5u
 let ia = -i(Vdd)
 let idv = -i(Vdv)
-meas tran i_avdd avg ia from=3u to=4u
-meas tran i_dvdd avg idv from=3u to=4u
-meas tran v_hold find v(xdut.vint) at=4u
+meas tran i_avdd avg ia from=2.5u to=3.5u
+meas tran i_dvdd avg idv from=2.5u to=3.5u
+* vint 2 us into the power-down, the minimum power-down time that the datasheet states
+meas tran v_hold find v(xdut.vint) at=3u
 let i_pd = (i_avdd + i_dvdd) * 1e6
 let i_avdd_ua = i_avdd * 1e6
 let i_dvdd_ua = i_dvdd * 1e6
 echo "i_pd_ua = $&i_pd"
 echo "i_avdd_ua = $&i_avdd_ua"
 echo "i_dvdd_ua = $&i_dvdd_ua"
+let hold_err_mv = abs(v_hold - 0.5) * 1000
+echo "hold_err_mv = $&hold_err_mv"
 .endc
 .end

@@ -73,10 +73,12 @@ def pulse_edges(time, pulse):
 
 
 def whole(folder):
-    release = 0.2e-6
+    release = 6.5e-6
     time, (pulse, hip, lop, vint, supply, vl, direction) = measure.read_table(folder / "whole.dat", 7)
     edges = pulse_edges(time, pulse)
-    edges = edges[edges > release]
+    early = edges[edges < release]
+    if len(early):
+        raise measure.MeasureError(f"{len(early)} pulses before the release")
     measure.emit("periods", max(len(edges) - 1, 0))
     measure.emit("overlaps", measure.overlap_cycles(time, hip, lop, 0.5 * supply[-1], CLOCK, release))
     measure.emit("vint_min_v", float(np.min(vint[time > release + 1e-6])))
@@ -87,6 +89,7 @@ def whole(folder):
     half = 0.5 * supply[-1]
     tops = measure.crossings(time, direction, half, rising=True)
     bottoms = measure.crossings(time, direction, half, rising=False)
+    tops, bottoms = tops[tops > release], bottoms[bottoms > release]
     drift = [abs(np.interp(b, time, vl) - np.interp(t, time, vl))
              for t in tops for b in bottoms[bottoms > t][:1]]
     if not drift:
@@ -97,9 +100,9 @@ def whole(folder):
 def power(folder):
     time, (pulse, avdd_power, dvdd_power) = measure.read_table(folder / "power.dat", 3)
     edges = pulse_edges(time, pulse)
-    edges = edges[edges > 1.3e-6]
+    edges = edges[edges > 0.2e-6][:3]
     if len(edges) < 3:
-        raise measure.MeasureError(f"{len(edges)} pulses after the wake, three needed")
+        raise measure.MeasureError(f"{len(edges)} pulses after the release, three needed")
     window = (time >= edges[0]) & (time <= edges[-1])
     span = edges[-1] - edges[0]
     analog = np.trapezoid(avdd_power[window], time[window]) / span
@@ -120,15 +123,6 @@ def span(folder):
         frequency[name] = 1e-6 / (rising[1] - rising[0])
         measure.emit(f"f{name}_mhz", frequency[name])
     measure.emit("df_mhz", frequency["15"] - frequency["13"])
-
-
-def seq(folder):
-    time, (pulse,) = measure.read_table(folder / "seq.dat", 1)
-    edges = pulse_edges(time, pulse)
-    early = edges[edges < 6.5e-6]
-    if len(early):
-        raise measure.MeasureError(f"{len(early)} pulses before the release")
-    measure.emit("periods", max(len(edges) - 1, 0))
 
 
 def taps(folder):
@@ -153,7 +147,7 @@ def taps(folder):
     measure.emit("levels_seen", len(set(codes)))
 
 
-BENCHES = {"span": span, "seq": seq, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "power": power,
+BENCHES = {"span": span, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "power": power,
            "taps": taps}
 
 

@@ -1,5 +1,7 @@
 Masvif active power at vin 1.5 V over whole output periods
-* avdd plus dvdd, averaged over the two periods after 1.3 us (the wake settles in about 0.5 us)
+* avdd plus dvdd, averaged over the two periods that follow the first pulse after the release
+* (pulses at 0.79, 1.39 and 1.99 us at tt, CI run of b11ed66); the wake bench finds the integrator
+* current within 1 % of settled 0.51 us after the release, before the first pulse
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -25,7 +27,7 @@ Cpulse pulse 0 10f                         ; estimated load of the counter input
 
 .control
 set num_threads=1
-tran 1n 2.75u
+tran 1n 2.2u
 let pa = -v(avdd) * i(Vdd)
 let pdv = -v(dvdd) * i(Vdv)
 wrdata power.dat v(pulse) pa pdv

@@ -1,6 +1,7 @@
 Masvif dither sequence: the tap code at each bottom turn against the designed sequence
 * pulsegen with its shifters and the ladder; dir_h turns 3 ns after a falling clock edge,
-* 3 clocks up and 3 clocks down, so 24 bottom turns fit in 3 us
+* 2 clocks up and 2 clocks down, so 24 bottom turns fit in 2 us (the converter's ramps are
+* 5 clocks or more: the dead time alone is 5)
 
 Vdd avdd 0 {vdd}
 Vdv dvdd 0 {dvdd}
@@ -15,7 +16,7 @@ Vref vref 0 1.1
 
 * TURN DIRECTION
 * an hv inverter, as rslatch drives dir_h
-Vdir dirb 0 pulse({vdd} 0 318n 0.3n 0.3n 59.7n 120n)
+Vdir dirb 0 pulse({vdd} 0 318n 0.3n 0.3n 39.7n 80n)
 XMdn dir_h dirb 0 0 sg13_hv_nmos w=0.3u l=0.45u
 XMdp dir_h dirb avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 
@@ -35,7 +36,7 @@ Cclkh clk_h 0 15f                                   ; rslatch clock input and wi
 
 .control
 set num_threads=1
-tran 1n 3.25u
+tran 1n 2.3u
 wrdata taps.dat v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
 .endc
 .end

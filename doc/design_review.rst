@@ -38,8 +38,8 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - F4
      - A comparator's kick moves a high-impedance tap: 10 to 20 mV of threshold shift.
      - Major
-     - vh decoupled by 5 pF, as the vint node carries, so a kick moves both inputs alike; each dither tap has
-       2 pF ahead of a 0.5 kohm selector. The bench reads vint at the deciding clock edge (see R3).
+     - vh decoupled by 10 pF, twice the vint node's 5 pF, which halves vh's kick ripple at the deciding edge
+       (5 pF left -2.11 mV at ff, 3.6 V, -40 C); each dither tap has 2 pF ahead of a 0.5 kohm selector. The bench reads vint at the deciding clock edge (see R3).
      - ``cmp`` bench, rows vth_hi_shift and vth_lo_shift (hi at 1.0 V, lo at the two end taps)
    * - F5
      - cint's 5 pF plus 60 to 100 fF of node parasitics and the kick ripple swamp a 1 % agreement.
@@ -62,7 +62,8 @@ named in the README's results table. "Open" means the fix is not complete and th
      - With dvdd absent a cross-coupled pd shifter may wake and run the macro unclocked.
      - Critical
      - lsup_fs: a dvdd detector forces pd_h = 1; NMOS cross-coupling holds every shifter's state.
-     - ``seq`` bench, rows seq_current, seq_hold and seq_wake; ``lsup`` bench prints pd_fail_safe
+     - ``whole`` bench, which starts with the supply sequence: rows seq_current, seq_hold and seq_wake;
+       ``lsup`` bench prints pd_fail_safe
    * - F9
      - At avdd 3.6 V with dvdd 1.08 V, ss or sf cold, the 1.08 V pull-down loses to the 3.6 V PMOS.
      - Major
@@ -112,7 +113,7 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Cause: each comparator lifts vint by about 5 mV while it evaluates and returns the charge in reset.
        Read against vint's level at the deciding edge, the lo shift was -0.7 mV (cmp bench, tt, schematic,
        four-tap ladder);
-       the real part is the tap's ripple under the kick, cut by 5 pF on vh and 2 pF on each dither tap.
+       the real part is the tap's ripple under the kick, cut by 10 pF on vh and 2 pF on each dither tap.
      - ``cmp`` bench: vth_*_mv (charge state), vth_*_kick_mv and v*_ripple_mv printed beside them
    * - R4
      - The down ramp overshoots about 57 mV a clock; with the dither vint reaches well below 0.46 V.

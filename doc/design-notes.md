@@ -83,6 +83,7 @@ In power-down these nodes sat between two devices that were both off: s1, s2, f1
 - **lo threshold shift above 2 mV** (cmp bench, continuous clocking, tt). Attempts: 2 pF taps with 10u switches, 4.68 mV; 5 pF on the dither taps, 4.73 mV; 5 pF taps plus 1 pF on vl, 4.46 mV; 4u switches, 7.85 mV. The shift did not follow the tap capacitance.
 - **Most of that shift was the bench's.** Each comparator lifts vint by about 5 mV while it evaluates and takes the charge back in reset, and the bench read vint at the output edge, kick included. Read at the falling clock edge that starts the deciding evaluation (vint's own level, which is what sets the turn), the lo threshold was -0.71 mV and the hi threshold -2.30 mV at tt on the four-tap ladder. What remains is the tap's ripple under the kick at the deciding edge: -2.39 mV on the lo tap, -3.23 mV on vh (2 pF behind about 20 kohm). Fix: 5 pF on vh, about the vint node's capacitance, so a kick moves both inputs alike: hi -1.53 mV. The bench prints both readings (vth_*_mv and vth_*_kick_mv) and the ripple.
 - **One decoupling cap at vl did not serve the 16 taps.** With the taps bare and 2 pF at vl after the selector, the lo threshold moved to -3.85 mV (ripple -3.8 mV), and vl, refilled through the taps' 59 kohm, would not settle within the 22 clocks between a tap step and the next lo decision at 1.5 V. Fix: 2 pF on each tap ahead of a 10u-switch tree (about 0.5 kohm through four levels): lo +1.76 and +1.78 mV at the two end taps, hi -1.47 mV (cmp bench, tt, schematic).
+- **The hi threshold left its band at one crossing.** With 5 pF on vh, the cmp bench read the hi threshold at -2.11 mV at ff, 3.6 V, -40 C (crossing ff_cold, in the crossing run of 2d86967 and again in a single-bench run on 4266f9d), against the 2 mV band that the tt row holds; -1.71 mV of it was vh's ripple at the deciding edge. Cause: the kick lifts vh while the comparator evaluates and the 20 kohm behind vh lets it settle about its tap, so at the deciding edge vh sits below the tap by about half the kick, while vint carries no such offset. More capacitance cannot change vh's average, but it shrinks the kick in proportion, and the eval-phase mismatch between the two inputs turned out the smaller term. Fix: 10 pF on vh. Single-bench runs of the cmp bench (`signoff sim ... cmp --corner C`, commit c1f17f1's ladder): hi -0.75 mV at tt and -1.51 mV at ff_cold (ripple -0.87 mV); at the other crossings -0.33 to -1.27 mV (doc/crossings.md). The cap costs about 3300 um2 of MIM more.
 
 ## Turn map and design constants
 
@@ -227,6 +228,8 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **Whole-circuit runs kept every node.** Without `.save`, a 10 us run held about 1 GB of vectors. The benches now save only what they read.
 - **CI over its CPU budget (209 CPU-minutes in the run of 41e4c0e).** A 0.6 us whole-circuit run at slow (ngspice `rusage all`) spent 90 % of its time loading devices: 4984 equations, 3949 time points, a quarter of them rejected, 4.2 iterations a point, about 3 CPU-minutes a simulated microsecond. We did not touch the simulator's tolerances. Cuts: span stops 0.2 us after its second crossing at slow (2.05 and 1.5 us in place of 2.4 and 1.6), whole after its second pulse (1.85 in place of 2.6 us), power averages the two periods after 1.3 us (2.75 in place of 3.4 us), the supply-sequence bench reads the dvdd-absent state at 4 to 5 us and releases pd 0.5 us after dvdd (8.05 in place of 11.8 us; at slow vint is 8.9 mV off the hold tap at 5 us against 3.6 mV at 7.5 us, the row allows 20), and both offset searches let the step grow to 0.1 ns between edges (a 20 ps cap cost four times the CPU for a threshold within 0.3 mV). At slow the new seq run took 9.8 CPU-minutes and whole 8.1.
 - **Still over the budget after the cuts (221 CPU-minutes in the CI run of b11ed66).** With the model, logic and flow benches in, the four configurations took 212.4 (masvif), 3.3 (cmp), 0.8 (intcore) and 5.5 (rslatch) CPU-minutes, 50.6 minutes elapsed on 8 cores; by the run folders, periods took about 71 CPU-minutes, span 54, whole 28, seq 27, power 12 and pd 12, the model bench 4 and the flow 3. The whole-circuit transient is the cost. On the 0.6 us run at slow, ngspice's default reltol of 1e-3 took 2842 time points and 12128 iterations against 3949 and 16622 at 5e-4, and 69 against 90 CPU-seconds, run side by side. Tried: the whole-circuit benches (span, periods, whole, seq, power, pd, taps) set reltol back to 1e-3 in the deck, the block benches keeping 5e-4. In the clean-clone CI run of 25ed306 that cut masvif to 135 CPU-minutes and the run to 32 minutes, but span at slow and power at tt stopped with "timestep too small" at node clk (0.84 and 1.32 us), the failure that KLU and 1 fF a node had cured at 5e-4. Reverted: every bench runs at 5e-4 again, as in the CI run of b11ed66, and the budget stays open (signoff/pending, ci_budget).
+- **Two more ways to a cheaper microsecond, neither of which worked** (one-off decks, 1.5 us of the 1.5 V periods run at tt, `rusage all`). Where the time points fall: in a taps run, about 90 of the 114 accepted points a clock lie within 3 ns of a clock edge, and the load of the devices takes 92 % of the time. A 5 ns or 2 ns cap on the step in place of the print step's 1 ns: 9352 and 9415 accepted points against 9612, and no less CPU (404 and 410 s against 390 s, run side by side). A sine clock into the driver, which has no breakpoints: "timestep too small" at clk_b at 0.2 us. The whole-circuit microsecond stays at about 4.3 CPU-minutes at tt (390 s for 1.5 us).
+- **Cuts of simulated time.** The supply-sequence run already woke the macro and ran it at 1.5 V from a 10 kohm source, as the whole bench did from a DC start; one run now does both (`whole`: dvdd absent to 5.5 us, release at 6.5 us, stop 1.65 us after it, 8.15 us in all), and the seq rows read its figures. At slow it gives the same supply-sequence figures (8.90 against 8.87 mV off the hold tap) and vint 0.421 to 1.015 V against 0.424 to 1.018 V. The periods runs stop at 10.0 and 6.5 us (pulse 11 at 9.77 and 6.27 us at tt), the taps run turns every 2 clocks (24 bottom turns by 2.3 us, 0 errors at tt), the pd bench powers down at 1 us, after the first turns, and reads 1.5 us later as before (0.336 uA at fast, as before), and the power bench averages the two periods from the first pulse (364.9 uW at tt against 366.7 uW two periods later).
 
 ## Steering at the turns
 
