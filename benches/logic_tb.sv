@@ -6,6 +6,7 @@ module logic_tb;
   localparam int WORDS = 128;         // as model/pulses.py writes them
   localparam int LIMIT = 40000;       // clocks a conversion may take before it counts as hung
   localparam int FULL = 8191;
+  localparam int REST = 1024;         // the control's sleep before a release, in clocks
   localparam logic [31:0] NONE = '1;
 
   logic        clk = 1'b0;
@@ -20,6 +21,7 @@ module logic_tb;
   logic [31:0] words [WORDS];         // expected count, then the edge of each pulse
   int          edges;                 // rising edges since the release
   int          next;                  // word of the next pulse
+  int          slept = 0;             // rising edges with pd high since it last rose
 
   control dut (.*);
 
@@ -67,13 +69,31 @@ module logic_tb;
     clocks(1);
   endtask
 
+  // SLEEP BEFORE EACH RELEASE
+  always @(posedge clk) slept <= pd === 1'b1 ? slept + 1 : 0;
+  always @(negedge pd) #1 check($sformatf("asleep %0d clocks before the release, at least %0d", slept, REST),
+                               slept >= REST);
+
+  // a request, then the release once the control's sleep has run out
+  task automatic wake(input string name);
+    int waited;
+    request();
+    check({name, ": result cleared at the request"}, done === 1'b0 && timeout === 1'b0 && overflow === 1'b0
+                                                      && count === 13'd0);
+    waited = 0;
+    while (pd !== 1'b0 && waited <= REST) begin
+      clocks(1);
+      waited++;
+    end
+    check({name, ": released within the sleep"}, pd === 1'b0);
+  endtask
+
   task automatic convert(input string name, input logic timed_out = 1'b0);
     int expected, waited;
     logic early_done;
     load(name);
     expected = words[0];
-    request();
-    check({name, ": released at the request"}, pd === 1'b0 && done === 1'b0 && timeout === 1'b0);
+    wake(name);
 
     waited = 0;
     early_done = 1'b0;
@@ -131,9 +151,17 @@ module logic_tb;
     convert("silent", 1'b1);
     convert("tt_1v50");
 
+    // REQUEST WITHDRAWN WHILE IT WAITS FOR THE SLEEP TO RUN OUT
+    request();
+    clocks(100);
+    @(negedge clk) start = 1'b0;
+    clocks(2 * REST);
+    check("withdrawn while waiting: never released", pd === 1'b1 && done === 1'b0);
+    convert("tt_1v40");
+
     // REQUEST WITHDRAWN IN THE COUNT
     load("tt_1v30");
-    request();
+    wake("withdrawn");
     clocks(1000);
     @(negedge clk) start = 1'b0;
     clocks(1);
@@ -144,7 +172,7 @@ module logic_tb;
 
     // RESET IN THE COUNT
     load("tt_1v40");
-    request();
+    wake("reset");
     clocks(1500);
     @(negedge clk) reset_n = 1'b0;
     #1;

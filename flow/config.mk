@@ -10,8 +10,9 @@ export SDC_FILE = $(MASVIF_ROOT)/flow/control.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-# a hold margin of 0.1 ns left 74 ps at fast after sign-off's derate
-export HOLD_SLACK_MARGIN = 0.3
+# hold margin: 0.1 ns left 74 ps at fast after sign-off's derate, so 0.3 ns was set; with the
+# sleep counter 0.3 and 0.2 ns ran into the repair's buffer limit (RSZ-0060, 101 buffers)
+export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # FLOORPLAN

@@ -29,7 +29,7 @@ The control (`rtl/control.sv` with `rtl/reset_sync.sv` and `rtl/pulse_sample.sv`
 |---|---|---|---|
 | clk | in | 1 | 50 MHz clock, the one the macro gets |
 | reset_n | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
-| start | in | 1 | a rising edge starts a conversion, a low level aborts one |
+| start | in | 1 | a rising edge requests a conversion, served once the macro has slept 1024 clocks; a low level withdraws or aborts one |
 | pulse | in | 1 | the macro's pulse, taken on the falling edge of clk (one clock of constant latency) |
 | pd | out | 1 | the macro's power-down input, 1 = asleep |
 | done | out | 1 | a conversion has ended (64 periods or a time-out); held until the next request |
@@ -42,14 +42,14 @@ The control (`rtl/control.sv` with `rtl/reset_sync.sv` and `rtl/pulse_sample.sv`
 A conversion runs as follows:
 
 1. pd is high while the macro is not used; the clock may keep running.
-2. A rising edge of start releases pd. The bias starts, the V-to-I loop settles and the first ramp starts from 0.5 V going up. The integrator current is within 1 % of its settled value within the wake time of the results table.
+2. A rising edge of start clears done, the count and the flags. The control releases pd on that edge if the macro has been asleep for at least 1024 clocks (20.48 us), and otherwise as soon as it has (below). The bias starts, the V-to-I loop settles and the first ramp starts from 0.5 V going up. The integrator current is within 1 % of its settled value within the wake time of the results table.
 3. The control discards the first two periods after release, so that the count starts from a settled current and a running dither.
 4. It counts clocks from the pulse that starts period 3 to the pulse that starts period 67: 64 periods.
 5. It raises done with the count, sets pd on the same edge and holds the count until the next request.
 
-Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; with the wake (about 50 clocks to the first pulse) and the two discarded periods a conversion lasts about 1900 to 3350 clocks (38 to 67 us). The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow.
+Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; with the wake (about 50 clocks to the first pulse) and the two discarded periods a conversion lasts about 1900 to 3350 clocks (38 to 67 us). The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow. Back-to-back conversions add the 1024-clock sleep between them.
 
-pd may be set at any time, also mid-ramp. The hold switch then pulls vint to 0.5 V through the ladder's vhold tap. The time constant is about 0.36 us, the ladder's 60 kohm at vhold into the 5 pF of cint and the tap's 1 pF (the architecture's estimate is 0.3 us). From the top of the swing (1.09 V at fast) vint is within 5 mV of 0.5 V after about 1.7 us. We therefore state a minimum power-down time of 2 us before the next release. This is an estimate from those figures, not a measurement: the pd bench enters power-down at 1.5 us and reads vint at 4 us, but does not print it.
+pd may be set at any time, also mid-ramp. The hold switch then ties vint to the ladder's vhold tap. vhold sits among the dither taps, so vint's charge is shared at once with the taps' 2 pF capacitors (vint falls most of the way within about 0.1 us) and then drains to vref through the string's 60 kohm with a time constant of 2.27 us at tt, 2.71 us at slow and 1.86 us at fast (`hold` bench). Until it has, every dither tap, and with it the lo threshold, sits high: by up to 74 mV just after a power-down from vint at 1.1 V. The control therefore keeps the macro asleep for 1024 clocks (20.48 us) after every power-down and after reset before it releases pd again; the taps are then within 0.040 mV of their level at slow (row hold_rest, at most 0.3 mV, a tenth of a dither step). A host that drives pd without this control must keep the same minimum power-down time. The pd bench also prints vint 2 us into the power-down: 13.1 mV off 0.5 V at fast (single-bench run on commit 85ee7ce).
 
 ## Transfer
 

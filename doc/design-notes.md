@@ -84,6 +84,7 @@ In power-down these nodes sat between two devices that were both off: s1, s2, f1
 - **Most of that shift was the bench's.** Each comparator lifts vint by about 5 mV while it evaluates and takes the charge back in reset, and the bench read vint at the output edge, kick included. Read at the falling clock edge that starts the deciding evaluation (vint's own level, which is what sets the turn), the lo threshold was -0.71 mV and the hi threshold -2.30 mV at tt on the four-tap ladder. What remains is the tap's ripple under the kick at the deciding edge: -2.39 mV on the lo tap, -3.23 mV on vh (2 pF behind about 20 kohm). Fix: 5 pF on vh, about the vint node's capacitance, so a kick moves both inputs alike: hi -1.53 mV. The bench prints both readings (vth_*_mv and vth_*_kick_mv) and the ripple.
 - **One decoupling cap at vl did not serve the 16 taps.** With the taps bare and 2 pF at vl after the selector, the lo threshold moved to -3.85 mV (ripple -3.8 mV), and vl, refilled through the taps' 59 kohm, would not settle within the 22 clocks between a tap step and the next lo decision at 1.5 V. Fix: 2 pF on each tap ahead of a 10u-switch tree (about 0.5 kohm through four levels): lo +1.76 and +1.78 mV at the two end taps, hi -1.47 mV (cmp bench, tt, schematic).
 - **The hi threshold left its band at one crossing.** With 5 pF on vh, the cmp bench read the hi threshold at -2.11 mV at ff, 3.6 V, -40 C (crossing ff_cold, in the crossing run of 2d86967 and again in a single-bench run on 4266f9d), against the 2 mV band that the tt row holds; -1.71 mV of it was vh's ripple at the deciding edge. Cause: the kick lifts vh while the comparator evaluates and the 20 kohm behind vh lets it settle about its tap, so at the deciding edge vh sits below the tap by about half the kick, while vint carries no such offset. More capacitance cannot change vh's average, but it shrinks the kick in proportion, and the eval-phase mismatch between the two inputs turned out the smaller term. Fix: 10 pF on vh. Single-bench runs of the cmp bench (`signoff sim ... cmp --corner C`, commit c1f17f1's ladder): hi -0.75 mV at tt and -1.51 mV at ff_cold (ripple -0.87 mV); at the other crossings -0.33 to -1.27 mV (doc/crossings.md). The cap costs about 3300 um2 of MIM more.
+- **The hold lifted every dither tap for microseconds.** The pd bench, with vint now printed 2 us into the power-down, read 13.1 mV off 0.5 V at fast where the datasheet expected under 5 mV from a 0.36 us time constant (single-bench run on 85ee7ce). A one-off run with vint written out showed a drop from 0.78 to 0.537 V within 0.06 us and then a tail of about 1.8 us. Cause: vhold sits between dither taps t7 and t8 with a few hundred ohms to each, so the hold shares vint's charge with the 16 tap capacitors (2 pF each) and vhold's 1 pF, (5 x 0.781 + 33 x 0.5) / 38 = 0.537 V, and the whole cluster then drains through the string's 60 kohm, about 2.3 us. While it does, every lo threshold sits high by up to 74 mV (from vint at 1.1 V), so a conversion released soon after a power-down would count with shifted thresholds; the two discarded periods cover about 1.7 us. The hold itself stays: a hold target off the string would need a second divider on vref. Fix: the control sleeps 1024 clocks (20.48 us) after any power-down, and after reset, before it releases pd (rtl/control.sv); the new `hold` bench (ladder, cint and the hold switch) reads the taps' lift left then: 0.009, 0.040 and 0.001 mV at tt, slow and fast (time constants 2.27, 2.71 and 1.86 us; single-bench runs), against a project row of 0.3 mV, a tenth of a dither step. With the sleep counter the control's flow ran into the hold repair's buffer limit at a 0.3 ns hold margin; the margin is now 0.2 ns.
 
 ## Turn map and design constants
 

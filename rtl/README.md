@@ -17,7 +17,8 @@ The control wakes the macro on a request, discards the first two output periods,
 ## Sequence
 
 - In power-down (`pd` = 1) the control waits for a rising edge of `start`. A `start` held high through reset starts nothing.
-- The request clears `done`, the count and both flags, and releases `pd` on the same edge.
+- The request clears `done`, the count and both flags on its edge. It releases `pd` on the same edge if the macro has slept for at least `REST` = 1024 clocks (20.5 us), and otherwise at the edge where that sleep is complete; `start` taken low before then withdraws the request. The sleep counts from reset too.
+- Why the sleep: in power-down the hold switch ties vint to the ladder's vhold tap, which sits among the 2 pF dither-tap capacitors. vint's charge spreads over some 38 pF and drains to vref through about 60 kohm, with a time constant near 2 us (1.8 us read in the pd bench at fast), and it lifts the dither taps, the lo thresholds, while it does. After 20 us a lift of up to 70 mV from the top of the swing is down to about 0.02 mV, against dither steps of 3 mV (design notes, datasheet).
 - Pulses 1 and 2 after the release are discarded. Pulse 3 clears the count, which then grows by one every clock and stops at 8191 with `overflow` set.
 - Pulse 67 ends the conversion: `done` rises, `pd` rises on the same edge, and the count is held.
 - Taking `start` low while awake powers the macro down at the next edge and leaves `done` low.
@@ -39,6 +40,8 @@ The macro launches `pulse` from its own register on a rising edge of its gated c
 | gaps of 256 clocks | synthetic | no time-out at the longest gap, first pulse at edge 254 |
 | 1.4 V cut after 20 pulses, a gap of 257, first pulse at 255, no pulse | synthetic | time-out with the count held |
 | `start` taken low, reset, in the count | model trains | power-down at once, `done` low; a start held through reset starts nothing |
+| `start` taken low while the request waits for the sleep | synthetic | no release, `done` low |
+| every release | all of the above | the macro slept at least 1024 clocks before it; each request clears the result on its edge |
 
 Each abnormal case is followed by a normal conversion. The reset test starts with `reset_n` and every input unknown and counts the output bits that are x or z at every clock edge, through a conversion and a second reset in the middle of the next one.
 
