@@ -80,7 +80,7 @@ module logic_reset_tb;
     $finish;
   end
 
-  // a bounded run: the conversion above takes about 2100 clocks
+  // a bounded run: the conversion above takes about 2100 clocks after the control's 1024-clock sleep
   initial begin
     #200us;
     $display("reset test hung");
