@@ -73,9 +73,9 @@ Full conversions on the calibrated model at tt (`make conversions`, `model/param
 
 | vin (V) | count over 16 release phases | 64 fclk / count (MHz) | periods 3 to 66 (clocks) |
 |---|---|---|---|
-| 1.3 | 2782 to 2790 | 1.148 | 42 to 46 |
-| 1.4 | 2122 to 2141 | 1.503 | 32 to 36 |
-| 1.5 | 1792 to 1813 | 1.778 | 26 to 30 |
+| 1.3 | 2782 to 2793 | 1.148 | 42 to 46 |
+| 1.4 | 2124 to 2142 | 1.502 | 32 to 36 |
+| 1.5 | 1792 to 1813 | 1.777 | 26 to 30 |
 
 The count falls monotonically with vin at every corner on the model, but with little room: the smallest step between inputs 5 mV apart is 2, 6 and 4 counts at tt, slow and fast (worst of 16 release phases), against a residue of about 4 counts rms (results table). The count also moves by up to about 20 counts with the release phase at one input, which is the model's residue, not noise.
 
@@ -156,7 +156,7 @@ The drawn core is three cells, drawn by `layout/core.py` (`make layout`). Their 
 | intcore | 50.24 x 25.33 | 1272.58 |
 | drawn core, cmp twice | | 4220.31 |
 
-The other blocks are not drawn yet, so the macro's area is not yet known. The capacitors alone take about 3,300 um2 for cint and about 25,000 um2 for the ladder's 38 pF of decoupling, at the kit's 1.5 fF/um2.
+The other blocks are not drawn yet, so the macro's area is not yet known. The capacitors alone take about 3,300 um2 for cint and about 28,700 um2 for the ladder's 43 pF of decoupling (10 pF on vh, 1 pF on vhold, 2 pF on each of 16 taps), at the kit's 1.5 fF/um2.
 
 The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI b11ed66). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
 
