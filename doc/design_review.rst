@@ -124,10 +124,12 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - R5
      - CI took 41 minutes on 8 cores; a 2-core machine and the work still to come exceed 120 minutes.
      - Major
-     - periods as two processes side by side ending at period 10, a shorter supply-sequence run, whole and
-       power trimmed, the configurations run side by side, CPU time printed per configuration. Open: the
-       clean-clone run of commit 41e4c0e took 41 minutes and 209 CPU-minutes (README, CI budget).
-     - ``.ci/run`` output; CPU budgets in the README; no run pinned to 2 cores was made
+     - periods as two processes side by side ending at period 10, the supply sequence folded into the whole
+       run, every whole-circuit bench trimmed, the configurations run side by side, CPU time printed per
+       configuration. The clean-clone run of 0a02b6a took 40.8 minutes and 167.8 CPU-minutes on 8 cores, and
+       that of 85ee7ce 91.9 minutes pinned to 2 cores. The 30-minute aim stays out of reach (the 1.3 V
+       periods run alone takes 37 minutes on one thread; signoff/pending, ci_budget).
+     - ``.ci/run`` output; CPU budgets in the README
    * - R6
      - The power-down operating point converges only with rshunt: nodes between two off devices float.
      - Minor

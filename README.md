@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit b11ed66 (`.ci/run`, 2026-12-24, empty HOME; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | core extracted | met (stretch met) |
 | down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | core extracted | met (stretch met) |
 | wake to 1 % of settled current | <= 2 us | 0.76 us | slow | core extracted | met (stretch 1.2 us met) |
-| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.028, dvdd 0.309 in a single-bench run) | fast | core extracted | met |
-| active power at 1.5 V | <= 450 uW | 366.7 uW | tt | core extracted | met |
+| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.027, dvdd 0.309) | fast | core extracted | met |
+| active power at 1.5 V | <= 450 uW | 364.9 uW | tt | core extracted | met |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | extracted | met |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | schematic | met |
@@ -39,20 +39,21 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | drawn latch steering (`signoff/rslatch.toml`) | 0 errors | 0 | all | extracted | met, SIGNOFF PASS |
 | drawn core headroom (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | extracted | met, SIGNOFF PASS |
 | latch inputs both active (project row, F3) | 0 cycles | 0 | all | core extracted | met |
-| hi threshold in place (project row, F4) | within 2 mV | -1.15 mV | tt | cmp extracted | met |
-| lo threshold in place, both end taps (project row, F4) | within 2 mV | 0.08 mV | tt | cmp extracted | met |
+| hi threshold in place (project row, F4) | within 2 mV | -0.75 mV | tt | cmp extracted | met |
+| lo threshold in place, both end taps (project row, F4) | within 2 mV | -0.12 mV | tt | cmp extracted | met |
 | dither code at 24 bottom turns against the design (project row, B3) | 0 errors | 0 | tt | schematic | met |
 | end taps in periods 3 to 10 (project rows, B2) | codes 0 and 15 | 0 and 15 | tt | core extracted | met |
 | V-to-I input offset sigma, 30 samples (project row, R1) | <= 5 mV | 2.71 mV | tt | schematic | met |
 | avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.003 uA | fast | core extracted | met |
 | wake after dvdd comes up (project row, F8) | >= 1 period | 1 | tt, slow | core extracted | met |
-| model against transistors, up ramp at 1.4 V | <= 1 % | 0.070 % | tt | model calibrated on the core extracted | met |
+| model against transistors, up ramp at 1.4 V | <= 1 % | 0.069 % | tt | model calibrated on the core extracted | met |
 | monotonic 41-point count, worst of 16 phases | >= 1 count | 2 (slow 6, fast 4) | tt | model | met, by chance against about 4 counts rms of residue (B1) |
-| code linearity (printed) | none | 5.85 % of span | tt | model | stretch |
+| code linearity (printed) | none | 5.84 % of span | tt | model | stretch |
 | calibrated constants at tt: I_d/I_u, window, C_eff (project rows, B5) | 1.004-1.010, 0.495-0.505 V, 4.98-5.18 pF | 1.0072, 0.5002 V, 5.076 pF | tt | model | met |
 | control bench, reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
-| control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.61 / 0.28 ns | | routed | met |
+| control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.34 / 0.08 ns | | routed | met |
 | vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |
+| dither taps' lift after the control's 1024-clock sleep, vint held from 1.1 V (project row) | <= 0.3 mV | 0.040 mV | slow | schematic (ladder, cint, hold switch) | met |
 
 The clocked-turn map (`make model`, doc/turn-map.md, model figures calibrated on schematic block runs) gives, for the chosen constants, periods 3 to 66 of 40 to 46 and 26 to 30 clocks at tt over 16 release phases, a slow span of 0.563 MHz at the worst of 64 phases, and a smallest step of the 41-point 64-period count of 6, 10 and 4 counts at tt, slow and fast; every one of 30 mismatch samples keeps its periods inside 25 to 50.
 
@@ -91,26 +92,37 @@ Other targets:
 
 ## CI budget
 
-CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 1 to 2 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4; more while other runs share the machine), so the benches that run it are cut to the periods they use.
+CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 4.3 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4, one ngspice thread; 92 % of it loading the devices at the time points that crowd each clock edge), so the benches that run it are cut to the periods they use.
 
-Measured in the clean-clone CI run of commit b11ed66 on 8 cores, with the model, logic and flow benches in: 50.6 minutes elapsed; CPU time 212.4 minutes for `masvif.toml`, 3.3 for `cmp.toml`, 5.5 for `rslatch.toml` and 0.8 for `intcore.toml`, 221 in all, still over the budget (signoff/pending, `ci_budget`; design notes). Before, in the run of commit 41e4c0e: 41 minutes elapsed; CPU time 196.7 minutes for `masvif.toml`, 7.4 for `cmp.toml`, 4.7 for `rslatch.toml` and 0.6 for `intcore.toml`, 209 minutes in all (GNU time, signoff and every simulation it ran). That is over the 200-minute budget and the 30-minute aim, and stays open (signoff/pending, `ci_budget`). The runs of each bench below are from the run folders' times of the CI run of commit c8663c6 (one ngspice thread each, with the other runs on the machine), before the benches saved only the vectors they read:
+Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and every simulation it ran):
+
+| run | cores | elapsed | CPU-minutes: masvif, cmp, rslatch, intcore, in all | verdict |
+|---|---|---|---|---|
+| commit 0a02b6a | 8 | 40.8 min | 160.3, 2.4, 4.5, 0.6: 167.8 | all four SIGNOFF PASS |
+| commit 85ee7ce, pinned to 2 cores (`taskset -c 0,1`) | 2 | 91.9 min | 170.2, 2.7, 5.2, 0.6: 178.7 | all four SIGNOFF PASS |
+| commit 85ee7ce, pinned to the other 6 cores at the same time | 6 | 48.4 min | 178.0, 2.9, 5.4, 0.7: 186.9 | all four SIGNOFF PASS |
+| commit b11ed66, before the last cuts (design notes) | 8 | 50.6 min | 212.4, 3.3, 5.5, 0.8: 221 | all four SIGNOFF PASS |
+
+Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met with about 20 CPU-minutes to spare; the 30-minute aim is not: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
+
+Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed of each run, one ngspice thread each, with the other runs on the machine; the periods bench runs its two inputs side by side):
 
 | bench | runs | minutes | budget, minutes |
 |---|---|---|---|
-| periods (two processes, 1.3 and 1.5 V to period 10) | 1 | 43 elapsed, about 70 of CPU | 70 |
-| span | 3 | 52 | 50 |
-| seq | 3 | 47 | 45 |
-| whole | 3 | 35 | 35 |
-| power | 1 | 14 | 14 |
-| offset (30 samples) | 30 | 12 | 12 |
+| periods (1.3 V to 10.0 us and 1.5 V to 6.5 us, two processes) | 1 | 37 elapsed, 63 of CPU | 65 |
+| span | 3 | 46 | 48 |
+| whole (supply sequence, wake and run, 8.15 us) | 3 | 30 | 32 |
+| power | 1 | 9 | 10 |
+| pd | 1 | 8 | 9 |
+| taps, and again under its fault | 2 | 7 | 8 |
+| model | 3 | 4 | 5 |
+| offset (30 samples) | 30 | 4 | 5 |
 | cmp thresholds | 1 | 3 | 3 |
-| taps, and again under its fault | 2 | 13 | 13 |
-| lin, wake, startup, stab, vi, pd | 41 | 5 | 5 |
-| `cmp.toml` offset (30 samples, extracted) | 30 | 19 | 19 |
-| `rslatch.toml` steer | 3 | 10 | 10 |
-| `intcore.toml` headroom | 3 | 1 | 1 |
-
-Between the two runs the benches were changed to save only the vectors they read and the supply-sequence bench to start its clock with dvdd; the masvif configuration went from 220 to 197 CPU-minutes, and the pd bench, which now runs whole, added about 8.
+| flow | 1 | 3 | 4 |
+| wake, vi (30 samples), startup, lin, hold, stab, logic, other faults | 75 | 4 | 5 |
+| `cmp.toml` offset (30 samples, extracted) | 30 | 2.4 of CPU | 3 |
+| `rslatch.toml` steer | 3 | 4.5 of CPU | 5 |
+| `intcore.toml` headroom | 3 | 0.6 of CPU | 1 |
 
 ## Ports
 

@@ -51,3 +51,25 @@ The hi threshold's miss at ff_cold was vh's ripple under the kick (-1.71 of the 
 | ff_passive_wcs | -0.83 mV | -0.57 mV | 0.03 to 0.17 mV |
 
 At tt (`signoff sim signoff/masvif.toml cmp --corner tt`) the hi threshold reads -0.75 mV. The other benches of the crossing configuration were not run again after this change.
+
+## Results on commit 0a02b6a
+
+The whole crossing configuration again, after the bias fix, the 10 pF on vh and the benches' cuts (the whole bench now starts with the supply sequence): `signoff run benches/crossings.toml` on a clone of commit 0a02b6a, pinned to 6 cores beside a CI run on the other 2, about 25 minutes. SIGNOFF PASS: every row met at all seven crossings. Worst over the seven crossings (`spec/table.md`):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| bias start-up | <= 2 us | 1.005 us | ss_split |
+| V-to-I phase margin | >= 55 deg | 71.3 deg | ff_cold |
+| wake | <= 2 us | 0.829 us | ss_hot |
+| up / down current linearity | <= 0.1 % of span | 0.00009 / 0.0052 % | ff_passive_wcs / ss_split |
+| comparator decision at 5 mV | <= 8 ns | 4.76 ns | ss_hot |
+| hi threshold in place | within 2 mV | -1.51 mV | ff_cold |
+| lo threshold in place | within 2 mV | 0.67 mV | ff_cold |
+| latch steering (extracted) | 0 errors | 0 | all |
+| headroom (extracted core) | <= 1 % | 0.161 % | ss_split |
+| dither sequence | 0 errors | 0 | all |
+| clock shifter delay | <= 3 ns | 1.87 ns | ss_hot |
+| clock shifter duty | 40 to 60 % | 56.3 % | ss_hot |
+| pd shifter with dvdd absent | pd_h >= 0.9 avdd | 1.0 avdd | all |
+| whole circuit, after the supply sequence, wakes and runs | >= 1 period | 1 | ss_hot |
+| latch inputs both active | 0 cycles | 0 | all |

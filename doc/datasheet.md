@@ -4,7 +4,7 @@ Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It 
 
 Inside, a V-to-I loop forces vin - vref across 40 kohm, mirrors copy that current up (13/8) and down (18/11) into 5 pF, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
 
-Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI b11ed66" is the clean-clone CI run of commit b11ed66 (`.ci/run`, `signoff run` on each configuration, all four SIGNOFF PASS), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics. Later commits changed documents only.
+Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI 0a02b6a" is the clean-clone CI run of commit 0a02b6a (`.ci/run` with an empty HOME, 8 cores, `signoff run` on each configuration, all four SIGNOFF PASS), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics.
 
 ## Ports
 
@@ -49,7 +49,7 @@ A conversion runs as follows:
 
 Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; with the wake (about 50 clocks to the first pulse) and the two discarded periods a conversion lasts about 1900 to 3350 clocks (38 to 67 us). The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow. Back-to-back conversions add the 1024-clock sleep between them.
 
-pd may be set at any time, also mid-ramp. The hold switch then ties vint to the ladder's vhold tap. vhold sits among the dither taps, so vint's charge is shared at once with the taps' 2 pF capacitors (vint falls most of the way within about 0.1 us) and then drains to vref through the string's 60 kohm with a time constant of 2.27 us at tt, 2.71 us at slow and 1.86 us at fast (`hold` bench). Until it has, every dither tap, and with it the lo threshold, sits high: by up to 74 mV just after a power-down from vint at 1.1 V. The control therefore keeps the macro asleep for 1024 clocks (20.48 us) after every power-down and after reset before it releases pd again; the taps are then within 0.040 mV of their level at slow (row hold_rest, at most 0.3 mV, a tenth of a dither step). A host that drives pd without this control must keep the same minimum power-down time. The pd bench also prints vint 2 us into the power-down: 13.1 mV off 0.5 V at fast (single-bench run on commit 85ee7ce).
+pd may be set at any time, also mid-ramp. The hold switch then ties vint to the ladder's vhold tap. vhold sits among the dither taps, so vint's charge is shared at once with the taps' 2 pF capacitors (vint falls most of the way within about 0.1 us) and then drains to vref through the string's 60 kohm with a time constant of 2.27 us at tt, 2.71 us at slow and 1.86 us at fast (`hold` bench, CI 0a02b6a, schematic). Until it has, every dither tap, and with it the lo threshold, sits high: by up to 74 mV just after a power-down from vint at 1.1 V. The control therefore keeps the macro asleep for 1024 clocks (20.48 us) after every power-down and after reset before it releases pd again; the taps are then within 0.040 mV of their level at slow (row hold_rest, at most 0.3 mV, a tenth of a dither step). A host that drives pd without this control must keep the same minimum power-down time. The pd bench also prints vint 2 us into the power-down: 13.1 mV off 0.5 V at fast (CI 0a02b6a, core extracted).
 
 ## Transfer
 
@@ -63,9 +63,9 @@ The figures below come from the calibrated model: the clocked-turn map (`model/t
 
 | corner | a (ns V) | b (ns) | overhead from the averaged turn terms at 1.4 V (ns) | 64 fclk / count off its best-fit line, mean over phases (% of span) |
 |---|---|---|---|---|
-| tt | 123.4 | 254.1 | 253.9 | 4.4 |
+| tt | 123.5 | 254.3 | 253.9 | 4.4 |
 | slow | 147.8 | 255.5 | 255.0 | 3.9 |
-| fast | 101.1 | 253.0 | 253.0 | 5.0 |
+| fast | 101.2 | 253.1 | 253.0 | 5.0 |
 
 b hardly moves with corner, while a follows R, C and the mirror ratios by some 20 %. A host that wants a straight reading takes b out with the formula above; an absolute reading needs a calibration of a at a known input.
 
@@ -87,61 +87,62 @@ The jitter is an estimate, since ngspice has no periodic noise analysis: from `.
 
 ## Specification and results
 
-Figures of the clean-clone CI run of commit b11ed66 (`spec/table.md` of each configuration). Each is the worst case over the corners the row names. "Core extracted" means the whole circuit with cmp, rslatch and intcore extracted and the other blocks as schematics. Rows marked stretch are printed and gate nothing.
+Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each configuration). Each is the worst case over the corners the row names. "Core extracted" means the whole circuit with cmp, rslatch and intcore extracted and the other blocks as schematics. Rows marked stretch are printed and gate nothing.
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI b11ed66, core extracted |
-| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI b11ed66, core extracted |
-| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI b11ed66, core extracted |
-| wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | CI b11ed66, core extracted |
-| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI b11ed66, core extracted |
-| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI b11ed66, core extracted |
-| up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI b11ed66, core extracted |
-| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI b11ed66, core extracted |
-| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI b11ed66, core extracted |
-| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI b11ed66, core extracted |
-| active power at 1.5 V | <= 450 uW | 366.7 uW | tt | CI b11ed66, core extracted |
-| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI b11ed66, extracted |
-| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI b11ed66, extracted |
-| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI b11ed66, schematic |
-| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI b11ed66, schematic |
-| model against transistors, up-ramp time at 1.4 V | <= 1 % | 0.070 % | tt | CI b11ed66, model calibrated on the core extracted |
-| monotonic 41-point count, worst of 16 release phases | >= 1 count | 2 (slow 6, fast 4; residue about 4 counts rms) | tt | CI b11ed66, model |
-| 41-point code linearity (printed) | none | 4.41 to 5.85 % of span | all | CI b11ed66, model |
-| control bench, conversions at 1.3, 1.4, 1.5 V and the other cases | 0 failures | 0 | | CI b11ed66, RTL in Icarus |
-| control reset test, unknown outputs | 0 | 0 | | CI b11ed66, RTL in Icarus |
-| control flow, routing and antenna violations | 0 | 0 | | CI b11ed66, routed |
-| control flow, slack at slow with 5 % derate | >= 0 ns | 0.61 ns | | CI b11ed66, routed, flow parasitics |
-| control flow, slack at fast with 5 % derate | >= 0 ns | 0.28 ns | | CI b11ed66, routed, flow parasitics |
-| latch inputs both active after release (project row) | 0 cycles | 0 | all | CI b11ed66, core extracted |
-| hi threshold in place (project row) | within 2 mV | -1.15 mV | tt | CI b11ed66, cmp extracted |
-| lo threshold in place, both end taps (project row) | within 2 mV | 0.08 mV | tt | CI b11ed66, cmp extracted |
-| dither code at 24 bottom turns against the design (project row) | 0 errors | 0 | tt | CI b11ed66, schematic |
-| lowest tap code in periods 3 to 10 (project row) | 0 | 0 | tt | CI b11ed66, core extracted |
-| highest tap code in periods 3 to 10 (project row) | 15 | 15 | tt | CI b11ed66, core extracted |
-| avdd current with dvdd absent (project row) | <= 1 uA | 0.003 uA | fast | CI b11ed66, core extracted |
-| vint away from 0.5 V with dvdd absent, read at 5 us (project row) | <= 20 mV | 8.9 mV | slow | CI b11ed66, core extracted |
-| wake after dvdd comes up (project row) | >= 1 period | 1 | tt, slow | CI b11ed66, core extracted |
-| V-to-I input offset sigma, 30 samples (project row) | <= 5 mV | 2.71 mV | tt | CI b11ed66, schematic |
-| drawn comparator offset sigma at 0.5 V, 30 samples (`signoff/cmp.toml`) | <= 10 mV | 4.39 mV | tt | CI b11ed66, extracted |
-| drawn latch steering errors (`signoff/rslatch.toml`) | 0 errors | 0 | all | CI b11ed66, extracted |
-| drawn core headroom, current shift at vint 0.46 and 1.04 V (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | CI b11ed66, extracted |
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI 0a02b6a, core extracted |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI 0a02b6a, core extracted |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI 0a02b6a, core extracted |
+| wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | CI 0a02b6a, core extracted |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI 0a02b6a, core extracted |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI 0a02b6a, core extracted |
+| up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI 0a02b6a, core extracted |
+| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI 0a02b6a, core extracted |
+| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI 0a02b6a, core extracted |
+| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI 0a02b6a, core extracted |
+| active power at 1.5 V | <= 450 uW | 364.9 uW | tt | CI 0a02b6a, core extracted |
+| comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI 0a02b6a, extracted |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI 0a02b6a, extracted |
+| V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI 0a02b6a, schematic |
+| bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI 0a02b6a, schematic |
+| model against transistors, up-ramp time at 1.4 V | <= 1 % | 0.069 % | tt | CI 0a02b6a, model calibrated on the core extracted |
+| monotonic 41-point count, worst of 16 release phases | >= 1 count | 2 (slow 6, fast 4; residue about 4 counts rms) | tt | CI 0a02b6a, model |
+| 41-point code linearity (printed) | none | 4.38 to 5.84 % of span | all | CI 0a02b6a, model |
+| control bench, conversions at 1.3, 1.4, 1.5 V and the other cases | 0 failures | 0 | | CI 0a02b6a, RTL in Icarus |
+| control reset test, unknown outputs | 0 | 0 | | CI 0a02b6a, RTL in Icarus |
+| control flow, routing and antenna violations | 0 | 0 | | CI 0a02b6a, routed |
+| control flow, slack at slow with 5 % derate | >= 0 ns | 0.34 ns | | CI 0a02b6a, routed, flow parasitics |
+| control flow, slack at fast with 5 % derate | >= 0 ns | 0.08 ns | | CI 0a02b6a, routed, flow parasitics |
+| latch inputs both active after release (project row) | 0 cycles | 0 | all | CI 0a02b6a, core extracted |
+| hi threshold in place (project row) | within 2 mV | -0.75 mV | tt | CI 0a02b6a, cmp extracted |
+| lo threshold in place, both end taps (project row) | within 2 mV | -0.12 mV | tt | CI 0a02b6a, cmp extracted |
+| dither code at 24 bottom turns against the design (project row) | 0 errors | 0 | tt | CI 0a02b6a, schematic |
+| lowest tap code in periods 3 to 10 (project row) | 0 | 0 | tt | CI 0a02b6a, core extracted |
+| highest tap code in periods 3 to 10 (project row) | 15 | 15 | tt | CI 0a02b6a, core extracted |
+| avdd current with dvdd absent (project row) | <= 1 uA | 0.003 uA | fast | CI 0a02b6a, core extracted |
+| vint away from 0.5 V with dvdd absent, read at 5 us (project row) | <= 20 mV | 8.9 mV | slow | CI 0a02b6a, core extracted |
+| wake after dvdd comes up (project row) | >= 1 period | 1 | tt, slow | CI 0a02b6a, core extracted |
+| dither taps' lift after the control's 1024-clock sleep, vint held from 1.1 V (project row) | <= 0.3 mV | 0.040 mV | slow | CI 0a02b6a, schematic |
+| V-to-I input offset sigma, 30 samples (project row) | <= 5 mV | 2.71 mV | tt | CI 0a02b6a, schematic |
+| drawn comparator offset sigma at 0.5 V, 30 samples (`signoff/cmp.toml`) | <= 10 mV | 4.39 mV | tt | CI 0a02b6a, extracted |
+| drawn latch steering errors (`signoff/rslatch.toml`) | 0 errors | 0 | all | CI 0a02b6a, extracted |
+| drawn core headroom, current shift at vint 0.46 and 1.04 V (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | CI 0a02b6a, extracted |
 
 ## Power and power-down
 
 | figure | value | source |
 |---|---|---|
-| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 366.7 uW | CI b11ed66, tt, core extracted |
-| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.028, dvdd 0.309 uA in a single-bench run) | CI b11ed66, fast, core extracted |
-| avdd current with dvdd absent | 0.003 uA | CI b11ed66, fast, core extracted |
+| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 364.9 uW | CI 0a02b6a, tt, core extracted |
+| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.027, dvdd 0.309 uA) | CI 0a02b6a, fast, core extracted |
+| avdd current with dvdd absent | 0.003 uA | CI 0a02b6a, fast, core extracted |
 | current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
 
 In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current. That current is drawn from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
 
 ## Wake
 
-The integrator current is within 1 % of its settled value 0.51 us after pd is released at tt, 0.76 us at slow and 0.56 us at fast (wake bench, CI b11ed66, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
+The integrator current is within 1 % of its settled value 0.51 us after pd is released at tt, 0.76 us at slow and 0.56 us at fast (wake bench, CI 0a02b6a, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
 
 ![wake transient at slow](wake.png)
 
@@ -158,7 +159,7 @@ The drawn core is three cells, drawn by `layout/core.py` (`make layout`). Their 
 
 The other blocks are not drawn yet, so the macro's area is not yet known. The capacitors alone take about 3,300 um2 for cint and about 28,700 um2 for the ladder's 43 pF of decoupling (10 pF on vh, 1 pF on vhold, 2 pF on each of 16 taps), at the kit's 1.5 fF/um2.
 
-The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI b11ed66). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
+The kit's KLayout DRC deck signs off each drawn cell (zero violations in CI 0a02b6a). Besides, `layout/rules.py` measures two of the kit's rules as margins on each cell's GDS (`make rules`, on commit 65aa319, under 1 s). The margin is the measured figure minus the rule's, in um.
 
 | rule | cmp | rslatch | intcore |
 |---|---|---|---|
