@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CLOCK = 20e-9
 RELEASE = 0.1e-6
 
-# each run stops soon after the pulse that ends period 10 (pulse 11): 9.77 and 6.27 us at tt
-# (CI run of b11ed66), with about 11 clocks to spare; a run that ends short gives no figure
-INPUTS = {"13": (1.3, 10.0e-6), "15": (1.5, 6.5e-6)}
+# each run stops soon after the pulse that ends period 10 (pulse 11): 9.57 and 6.49 us at tt
+# (CI runs of b11ed66 and 0a02b6a), with 0.43 and 0.31 us to spare; a run that ends short
+# gives no figure
+INPUTS = {"13": (1.3, 10.0e-6), "15": (1.5, 6.8e-6)}
 
 DECK = """Masvif output periods after wake, vin {vin} V
 .include {header}

@@ -109,7 +109,7 @@ Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed o
 
 | bench | runs | minutes | budget, minutes |
 |---|---|---|---|
-| periods (1.3 V to 10.0 us and 1.5 V to 6.5 us, two processes) | 1 | 37 elapsed, 63 of CPU | 65 |
+| periods (1.3 V to 10.0 us and 1.5 V to 6.8 us since 0a02b6a, two processes) | 1 | 37 elapsed, 63 of CPU | 65 |
 | span | 3 | 46 | 48 |
 | whole (supply sequence, wake and run, 8.15 us) | 3 | 30 | 32 |
 | power | 1 | 9 | 10 |

@@ -230,7 +230,7 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **CI over its CPU budget (209 CPU-minutes in the run of 41e4c0e).** A 0.6 us whole-circuit run at slow (ngspice `rusage all`) spent 90 % of its time loading devices: 4984 equations, 3949 time points, a quarter of them rejected, 4.2 iterations a point, about 3 CPU-minutes a simulated microsecond. We did not touch the simulator's tolerances. Cuts: span stops 0.2 us after its second crossing at slow (2.05 and 1.5 us in place of 2.4 and 1.6), whole after its second pulse (1.85 in place of 2.6 us), power averages the two periods after 1.3 us (2.75 in place of 3.4 us), the supply-sequence bench reads the dvdd-absent state at 4 to 5 us and releases pd 0.5 us after dvdd (8.05 in place of 11.8 us; at slow vint is 8.9 mV off the hold tap at 5 us against 3.6 mV at 7.5 us, the row allows 20), and both offset searches let the step grow to 0.1 ns between edges (a 20 ps cap cost four times the CPU for a threshold within 0.3 mV). At slow the new seq run took 9.8 CPU-minutes and whole 8.1.
 - **Still over the budget after the cuts (221 CPU-minutes in the CI run of b11ed66).** With the model, logic and flow benches in, the four configurations took 212.4 (masvif), 3.3 (cmp), 0.8 (intcore) and 5.5 (rslatch) CPU-minutes, 50.6 minutes elapsed on 8 cores; by the run folders, periods took about 71 CPU-minutes, span 54, whole 28, seq 27, power 12 and pd 12, the model bench 4 and the flow 3. The whole-circuit transient is the cost. On the 0.6 us run at slow, ngspice's default reltol of 1e-3 took 2842 time points and 12128 iterations against 3949 and 16622 at 5e-4, and 69 against 90 CPU-seconds, run side by side. Tried: the whole-circuit benches (span, periods, whole, seq, power, pd, taps) set reltol back to 1e-3 in the deck, the block benches keeping 5e-4. In the clean-clone CI run of 25ed306 that cut masvif to 135 CPU-minutes and the run to 32 minutes, but span at slow and power at tt stopped with "timestep too small" at node clk (0.84 and 1.32 us), the failure that KLU and 1 fF a node had cured at 5e-4. Reverted: every bench runs at 5e-4 again, as in the CI run of b11ed66, and the budget stays open (signoff/pending, ci_budget).
 - **Two more ways to a cheaper microsecond, neither of which worked** (one-off decks, 1.5 us of the 1.5 V periods run at tt, `rusage all`). Where the time points fall: in a taps run, about 90 of the 114 accepted points a clock lie within 3 ns of a clock edge, and the load of the devices takes 92 % of the time. A 5 ns or 2 ns cap on the step in place of the print step's 1 ns: 9352 and 9415 accepted points against 9612, and no less CPU (404 and 410 s against 390 s, run side by side). A sine clock into the driver, which has no breakpoints: "timestep too small" at clk_b at 0.2 us. The whole-circuit microsecond stays at about 4.3 CPU-minutes at tt (390 s for 1.5 us).
-- **Cuts of simulated time.** The supply-sequence run already woke the macro and ran it at 1.5 V from a 10 kohm source, as the whole bench did from a DC start; one run now does both (`whole`: dvdd absent to 5.5 us, release at 6.5 us, stop 1.65 us after it, 8.15 us in all), and the seq rows read its figures. At slow it gives the same supply-sequence figures (8.90 against 8.87 mV off the hold tap) and vint 0.421 to 1.015 V against 0.424 to 1.018 V. The periods runs stop at 10.0 and 6.5 us (pulse 11 at 9.77 and 6.27 us at tt), the taps run turns every 2 clocks (24 bottom turns by 2.3 us, 0 errors at tt), the pd bench powers down at 1 us, after the first turns, and reads 1.5 us later as before (0.336 uA at fast, as before), and the power bench averages the two periods from the first pulse (364.9 uW at tt against 366.7 uW two periods later).
+- **Cuts of simulated time.** The supply-sequence run already woke the macro and ran it at 1.5 V from a 10 kohm source, as the whole bench did from a DC start; one run now does both (`whole`: dvdd absent to 5.5 us, release at 6.5 us, stop 1.65 us after it, 8.15 us in all), and the seq rows read its figures. At slow it gives the same supply-sequence figures (8.90 against 8.87 mV off the hold tap) and vint 0.421 to 1.015 V against 0.424 to 1.018 V. The 1.3 V periods run stops at 10.0 us in place of 10.5 us (pulse 11 at 9.57 us at tt). The 1.5 V run was cut to 6.5 us on a wrong reading of pulse 11 (6.27 us, where the run folders of b11ed66 and 0a02b6a show 6.49 us); the CI run of 0a02b6a passed with 14 ns to spare, and the run is back at 6.8 us. the taps run turns every 2 clocks (24 bottom turns by 2.3 us, 0 errors at tt), the pd bench powers down at 1 us, after the first turns, and reads 1.5 us later as before (0.336 uA at fast, as before), and the power bench averages the two periods from the first pulse (364.9 uW at tt against 366.7 uW two periods later).
 - **Within the CPU budget, not within 30 minutes.** After those cuts the clean-clone CI run of 85ee7ce pinned to 2 cores took 91.9 minutes and 178.7 CPU-minutes, and the run of 0a02b6a on 8 cores 40.8 minutes and 167.8 CPU-minutes, all four configurations SIGNOFF PASS (README, CI budget). The 8-core run is set by the 1.3 V periods run, 37 minutes for 10 us on one thread, followed by the faults (the taps fault, 3 minutes). Nothing left shortens that run: the row needs periods 3 to 10 after a wake, ngspice cannot hand a state to a second process, signoff runs ngspice on one thread, and the three recorded ways to a cheaper microsecond (default reltol, a larger step cap, a sine clock) failed or gained nothing. The 30-minute aim stays open as out of reach (signoff/pending, ci_budget), with 40.8 minutes its best figure.
 
 ## Steering at the turns
