@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. The last run, of commit 7443f7b, changed only the 1.5 V periods run's stop time and also gave SIGNOFF PASS on all four; its tables were not compared row by row with these. Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -98,12 +98,13 @@ Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and ev
 
 | run | cores | elapsed | CPU-minutes: masvif, cmp, rslatch, intcore, in all | verdict |
 |---|---|---|---|---|
+| commit 7443f7b (the 1.5 V periods run back to 6.8 us) | 8 | 49.3 min | 190.7, 2.6, 4.9, 0.6: 198.8 | all four SIGNOFF PASS |
 | commit 0a02b6a | 8 | 40.8 min | 160.3, 2.4, 4.5, 0.6: 167.8 | all four SIGNOFF PASS |
 | commit 85ee7ce, pinned to 2 cores (`taskset -c 0,1`) | 2 | 91.9 min | 170.2, 2.7, 5.2, 0.6: 178.7 | all four SIGNOFF PASS |
 | commit 85ee7ce, pinned to the other 6 cores at the same time | 6 | 48.4 min | 178.0, 2.9, 5.4, 0.7: 186.9 | all four SIGNOFF PASS |
 | commit b11ed66, before the last cuts (design notes) | 8 | 50.6 min | 212.4, 3.3, 5.5, 0.8: 221 | all four SIGNOFF PASS |
 
-Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met with about 20 CPU-minutes to spare; the 30-minute aim is not: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
+Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met in each run, but the same benches cost 18 % more in the run of 7443f7b than in that of 0a02b6a (every bench alike, by the run folders: the periods run 44 against 37 minutes), so the margin is between 1 and 32 CPU-minutes with the machine's speed; the 30-minute aim is not met: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
 
 Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed of each run, one ngspice thread each, with the other runs on the machine; the periods bench runs its two inputs side by side):
 
