@@ -18,7 +18,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. The last run, of commit 7443f7b, changed only the 1.5 V periods run's stop time and also gave SIGNOFF PASS on all four; its tables were not compared row by row with these. Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. The last run, of commit 7443f7b, changed only the 1.5 V periods run's stop time and also gave SIGNOFF PASS on all four; the worst figure of every row of `signoff/masvif.toml` is the same in both runs (a diff of the two `spec/table.md`). Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
