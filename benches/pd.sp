@@ -32,7 +32,7 @@ let ia = -i(Vdd)
 let idv = -i(Vdv)
 meas tran i_avdd avg ia from=2.5u to=3.5u
 meas tran i_dvdd avg idv from=2.5u to=3.5u
-* vint 2 us into the power-down, the minimum power-down time that the datasheet states
+* vint 2 us into the power-down, printed for the datasheet; the hold's tail is the hold bench's
 meas tran v_hold find v(xdut.vint) at=3u
 let i_pd = (i_avdd + i_dvdd) * 1e6
 let i_avdd_ua = i_avdd * 1e6

@@ -1,6 +1,7 @@
 Masvif active power at vin 1.5 V over whole output periods
 * avdd plus dvdd, averaged over the two periods that follow the first pulse after the release
-* (pulses at 0.79, 1.39 and 1.99 us at tt, CI run of b11ed66); the wake bench finds the integrator
+* (0.79, 1.39 and about 1.99 us at tt: the whole bench's pulses in the CI run of b11ed66, then a
+* period of 0.6 us); the wake bench finds the integrator
 * current within 1 % of settled 0.51 us after the release, before the first pulse
 
 .include $ROOT/cells/masvif.spice

@@ -17,7 +17,7 @@ module control (
   localparam int DISCARDED = 2;
   localparam int PERIODS = 64;
   localparam int SILENCE = 256;
-  localparam int REST = 1024;        // clocks asleep before a release: 20.5 us, about 8 time constants
+  localparam int REST = 1024;        // clocks asleep before a release: 20.5 us, 7.6 time constants at slow
 
   typedef enum logic [1:0] {IDLE, DISCARD, COUNT} state_t;
 

@@ -18,7 +18,7 @@ The control wakes the macro on a request, discards the first two output periods,
 
 - In power-down (`pd` = 1) the control waits for a rising edge of `start`. A `start` held high through reset starts nothing.
 - The request clears `done`, the count and both flags on its edge. It releases `pd` on the same edge if the macro has slept for at least `REST` = 1024 clocks (20.5 us), and otherwise at the edge where that sleep is complete; `start` taken low before then withdraws the request. The sleep counts from reset too.
-- Why the sleep: in power-down the hold switch ties vint to the ladder's vhold tap, which sits among the 2 pF dither-tap capacitors. vint's charge spreads over some 38 pF and drains to vref through about 60 kohm, with a time constant near 2 us (1.8 us read in the pd bench at fast), and it lifts the dither taps, the lo thresholds, while it does. After 20 us a lift of up to 70 mV from the top of the swing is down to about 0.02 mV, against dither steps of 3 mV (design notes, datasheet).
+- Why the sleep: in power-down the hold switch ties vint to the ladder's vhold tap, which sits among the 2 pF dither-tap capacitors. vint's charge spreads over some 38 pF and drains to vref through about 60 kohm, with a time constant of 1.86, 2.27 and 2.71 us at fast, tt and slow, and it lifts the dither taps, the lo thresholds, while it does. From vint at 1.1 V the lift is 74 mV at first and 0.040 mV at most after the 1024 clocks (`hold` bench, CI run of 0a02b6a, schematic), against dither steps of 3 mV (design notes, datasheet).
 - Pulses 1 and 2 after the release are discarded. Pulse 3 clears the count, which then grows by one every clock and stops at 8191 with `overflow` set.
 - Pulse 67 ends the conversion: `done` rises, `pd` rises on the same edge, and the count is held.
 - Taking `start` low while awake powers the macro down at the next edge and leaves `done` low.
