@@ -18,8 +18,8 @@ Rin vin_s vin 10k
 Xlpd avdd dvdd 0 pd pd_h pdb_h lsup_fs
 Xbias avdd 0 pd_h pdb_h nbias pcas ncas bias
 Xvi avdd 0 vin vref vg vr vr nbias pcas ncas pd_h pdb_h vi
-Xmir avdd 0 vg pcas ncas ngd pd_h pdb_h mirror
-Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
+Xmir avdd 0 vg pcas ngd pd_h pdb_h mirror
+Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb chop_h chopb_h pd_h pdb_h intcore
 Vint vint 0 0.75
 Vhold vhold 0 0.5
 
@@ -27,6 +27,8 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
+Vchop chop_h 0 0
+Vchopb chopb_h 0 {vdd}
 
 .control
 set num_threads=1
@@ -37,6 +39,14 @@ let range_pct = 0
 op
 let va = v(avdd)
 set vav = "$&va"
+* both swap states: each pair half works as up or down output and as mirror input
+foreach state 0 1
+let vc = $state * $vav
+set vcv = "$&vc"
+let vcb = (1 - $state) * $vav
+set vcbv = "$&vcb"
+alter Vchop dc = $vcv
+alter Vchopb dc = $vcbv
 foreach vin 1.3 1.5
   alter Vin dc = $vin
 
@@ -85,6 +95,7 @@ foreach vin 1.3 1.5
   end
   let idn0_ua = i0 * 1e6
   echo "i_dn_ua = $&idn0_ua"
+end
 end
 echo "shift_pct = $&shift_pct"
 echo "range_pct = $&range_pct"

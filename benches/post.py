@@ -34,15 +34,17 @@ def startup(folder):
 
 
 def lin(folder):
-    for name in ("up", "dn"):
-        vin, (current,) = measure.read_table(folder / f"lin_{name}.dat", 1)
-        if len(vin) != 9:
-            raise measure.MeasureError(f"lin_{name}.dat: {len(vin)} inputs, nine expected")
-        if np.min(current) <= 0:
-            raise measure.MeasureError(f"{name} current does not flow into its output")
-        measure.emit(f"{name}_err_pct", measure.line_error_pct(vin, current))
-        measure.emit(f"i_{name}13_ua", current[0] * 1e6)
-        measure.emit(f"i_{name}15_ua", current[-1] * 1e6)
+    # both swap states: each figure is printed once a state
+    for state in (0, 1):
+        for name in ("up", "dn"):
+            vin, (current,) = measure.read_table(folder / f"lin_{name}{state}.dat", 1)
+            if len(vin) != 9:
+                raise measure.MeasureError(f"lin_{name}{state}.dat: {len(vin)} inputs, nine expected")
+            if np.min(current) <= 0:
+                raise measure.MeasureError(f"{name} current does not flow into its output")
+            measure.emit(f"{name}_err_pct", measure.line_error_pct(vin, current))
+            measure.emit(f"i_{name}13_ua", current[0] * 1e6)
+            measure.emit(f"i_{name}15_ua", current[-1] * 1e6)
 
 
 def wake(folder):
@@ -128,7 +130,7 @@ def span(folder):
 def taps(folder):
     from model.choose import CHOSEN
 
-    time, (direction, *bits) = measure.read_table(folder / "taps.dat", 5)
+    time, (direction, *bits, chop) = measure.read_table(folder / "taps.dat", 6)
     half = 0.5 * np.max(direction)
     if half < 1.0:
         raise measure.MeasureError("dir_h never reaches the avdd level")
@@ -145,6 +147,11 @@ def taps(folder):
     measure.emit("errors", errors)
     measure.emit("turns", len(codes))
     measure.emit("levels_seen", len(set(codes)))
+
+    # the mirror pairs' swap state in each down ramp: 0 after wake, then alternating
+    states = [int(np.interp(t - 1e-9, time, chop) > half) for t in bottoms]
+    print("taps: swap   " + " ".join(str(s) for s in states), file=sys.stderr)
+    measure.emit("swap_errors", sum(state != k % 2 for k, state in enumerate(states)))
 
 
 BENCHES = {"span": span, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "power": power,

@@ -53,7 +53,9 @@ Vvg vg 0 {vdd - 1.0}
 Vpcas pcas 0 {vdd - 1.8}
 Vngd ngd 0 0.9
 Vncas ncas 0 1.6
-Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
+Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb chop_h chopb_h pd_h pdb_h intcore
+Vchop chop_h 0 0
+Vchopb chopb_h 0 {vdd}
 
 * The pulse generator's down-shifter input stage on dir_h (thick oxide on dvdd)
 XPds dirn dir_h dvdd dvdd sg13_hv_pmos w=2u l=0.4u

@@ -26,17 +26,20 @@ Xls0 avdd dvdd 0 sel0 sel0_h sel0b_h lsup
 Xls1 avdd dvdd 0 sel1 sel1_h sel1b_h lsup
 Xls2 avdd dvdd 0 sel2 sel2_h sel2b_h lsup
 Xls3 avdd dvdd 0 sel3 sel3_h sel3b_h lsup
-Xpg dvdd 0 dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 pulsegen
+Xlsc avdd dvdd 0 chop chop_h chopb_h lsup
+Xpg dvdd 0 dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 chop pulsegen
+Cchop chop_h 0 20f                                   ; swap switch gates in intcore and wire
+Cchopb chopb_h 0 20f
 Xlad vref 0 vh vhold vl sel0_h sel0b_h sel1_h sel1b_h sel2_h sel2b_h sel3_h sel3b_h ladder
 Cpulse pulse 0 10f                                  ; estimated load of the counter input
 Cclkh clk_h 0 15f                                   ; rslatch clock input and wire
 
 * only the vectors this deck reads: the whole circuit's every node would take about 1 GB
-.save v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
+.save v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h) v(chop_h)
 
 .control
 set num_threads=1
 tran 1n 2.3u
-wrdata taps.dat v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h)
+wrdata taps.dat v(dir_h) v(sel0_h) v(sel1_h) v(sel2_h) v(sel3_h) v(chop_h)
 .endc
 .end

@@ -1,16 +1,35 @@
-.subckt intcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h
+.subckt intcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb chop_h chopb_h pd_h pdb_h
 
-* UP OUTPUT
-* thirteen fingers of MP0's unit: I_u = 13/8 I_R (turn map: ramps, window and span at slow)
-XPu yu vg avdd avdd sg13_hv_pmos w=26u l=2u ng=13
-XPuc xu pcas yu avdd sg13_hv_pmos w=26u l=0.5u ng=13
+* PMOS PAIR
+* two matched halves of thirteen 2u/2u fingers of MP0's unit: I = 13/8 I_R each. One feeds the
+* up output, the other the NMOS mirror input; chop_h swaps them once a period, so the pair's
+* mismatch enters I_d/I_u with alternating sign and cancels over two periods
+XPa ya vg avdd avdd sg13_hv_pmos w=26u l=2u ng=13
+XPac pa pcas ya avdd sg13_hv_pmos w=26u l=0.5u ng=13
+XPb yb vg avdd avdd sg13_hv_pmos w=26u l=2u ng=13
+XPbc pb pcas yb avdd sg13_hv_pmos w=26u l=0.5u ng=13
 
-* DOWN OUTPUT
-* eighteen fingers of the mirror's eleven: I_d = 18/11 I_R, so I_d/I_u = 144/143
-* Slopes 0.7 % apart with the 16-level dither kept the count monotonic on the turn map;
-* a ratio far from 1 behaves as random turn waits.
-XNd yd ngd vss vss sg13_hv_nmos w=36u l=2u ng=18
-XNdc xd ncas yd vss sg13_hv_nmos w=36u l=0.5u ng=18
+* NMOS PAIR
+* two matched halves of eighteen 2u/2u fingers on ngd: one is the diode of the mirror, the
+* other the down output, swapped with the PMOS pair
+XNa na ngd vss vss sg13_hv_nmos w=36u l=2u ng=18
+XNac nac ncas na vss sg13_hv_nmos w=36u l=0.5u ng=18
+XNb nb ngd vss vss sg13_hv_nmos w=36u l=2u ng=18
+XNbc nbc ncas nb vss sg13_hv_nmos w=36u l=0.5u ng=18
+
+* SWAP
+* chop_h low: PMOS a up, PMOS b into ngd, NMOS a the diode, NMOS b down; high: the other way.
+* The switches sit on the cascodes' drains, where their resistance costs no accuracy. PMOS
+* switches on the PMOS side: an NMOS there needs a Vgs above xu, which reaches 1.8 V at slow,
+* and pushes the cascode out of saturation.
+XKpau xu chop_h pa avdd sg13_hv_pmos w=2u l=0.45u
+XKpam ngd chopb_h pa avdd sg13_hv_pmos w=2u l=0.45u
+XKpbu xu chopb_h pb avdd sg13_hv_pmos w=2u l=0.45u
+XKpbm ngd chop_h pb avdd sg13_hv_pmos w=2u l=0.45u
+XKnam nac chopb_h ngd vss sg13_hv_nmos w=1u l=0.45u
+XKnad nac chop_h xd vss sg13_hv_nmos w=1u l=0.45u
+XKnbm nbc chop_h ngd vss sg13_hv_nmos w=1u l=0.45u
+XKnbd nbc chopb_h xd vss sg13_hv_nmos w=1u l=0.45u
 
 * STEERING
 * small switches: their junctions at xu and xd share charge with vint at each turn
@@ -23,7 +42,9 @@ XSdd avdd dnb xd vss sg13_hv_nmos w=1u l=0.45u             ; dump: xd sits a Vtn
 XSh vint pd_h vhold vss sg13_hv_nmos w=1u l=0.45u
 
 * POWER-DOWN LEVELS
-* Kept small, since their junctions load yu and yd, which carry the output current.
-XPpdu yu pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u        ; yu floats between XPu and XPuc when off
-XNpdd yd pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u           ; yd floats between XNd and XNdc when off
+* Kept small, since their junctions load the pairs' drains, which carry the output current.
+XPpda ya pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+XPpdb yb pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+XNpda na pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+XNpdb nb pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 .ends intcore

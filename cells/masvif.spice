@@ -3,10 +3,10 @@
 * BIAS AND V-TO-I
 Xbias avdd vss pd_h pdb_h nbias pcas ncas bias
 Xvi avdd vss vin vref vg vr vr nbias pcas ncas pd_h pdb_h vi
-Xmir avdd vss vg pcas ncas ngd pd_h pdb_h mirror
+Xmir avdd vss vg pcas ngd pd_h pdb_h mirror
 
 * INTEGRATOR
-Xcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
+Xcore avdd vss vg pcas ngd ncas vint vhold up upb dn dnb chop_h chopb_h pd_h pdb_h intcore
 Xcint vint vss cint
 Cwint vint vss 30f                          ; estimated wire of vint between core, cint and comparators
 
@@ -23,7 +23,8 @@ Xls0 avdd dvdd vss sel0 sel0_h sel0b_h lsup
 Xls1 avdd dvdd vss sel1 sel1_h sel1b_h lsup
 Xls2 avdd dvdd vss sel2 sel2_h sel2b_h lsup
 Xls3 avdd dvdd vss sel3 sel3_h sel3b_h lsup
+Xlsc avdd dvdd vss chop chop_h chopb_h lsup
 
 * 1.2 V SIDE
-Xpg dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 pulsegen
+Xpg dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 chop pulsegen
 .ends masvif

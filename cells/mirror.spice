@@ -1,17 +1,14 @@
-.subckt mirror avdd vss vg pcas ncas ngd pd_h pdb_h
+.subckt mirror avdd vss vg pcas ngd pd_h pdb_h
 
-* COPY OF MP0
-* I_m = I_R: the same eight 2u/2u fingers as MP0 on the same gate
-XPm ym vg avdd avdd sg13_hv_pmos w=16u l=2u ng=8
-XPmc ngd pcas ym avdd sg13_hv_pmos w=16u l=0.5u ng=8
-
-* NMOS INPUT, HIGH-SWING CASCODE
-* eleven 2u/2u fingers; the down device in intcore has eighteen, so I_d = 18/11 I_R
-XNmc ngd ncas xm vss sg13_hv_nmos w=22u l=0.5u ng=11     ; one 2u/0.5u finger a main finger, as in intcore
-XNm xm ngd vss vss sg13_hv_nmos w=22u l=2u ng=11
+* FIXED BRANCH OF THE RATIO
+* one 2u finger of MP0's unit at ten times its length adds about I_R/80 to the mirror input,
+* so I_d/I_u = 1 + 1/130 on paper whichever way the pairs stand; the long device carries about
+* a tenth less, 1.0064 to 1.0072 over the corners (ratio bench). It does not swap, and its own
+* mismatch moves the ratio by hundredths of a percent.
+XPf yf vg avdd avdd sg13_hv_pmos w=2u l=20u
+XPfc ngd pcas yf avdd sg13_hv_pmos w=2u l=0.5u
 
 * POWER-DOWN
 XNpd ngd pd_h vss vss sg13_hv_nmos w=1u l=0.5u              ; ties the down gates off
-XPpdy ym pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u          ; levels between two off devices
-XNpdx xm pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPpdf yf pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u          ; level between two off devices
 .ends mirror

@@ -1,4 +1,4 @@
-.subckt pulsegen dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3
+.subckt pulsegen dvdd vss dir_h clk pd pulse gclk sel0 sel1 sel2 sel3 chop
 
 * DOWN-SHIFTER
 * thick-oxide inverter on dvdd: its gate takes the full avdd swing of dir_h
@@ -35,4 +35,9 @@ Xq4 sel2 lclk sel1 pdb dvdd vss sg13g2_dfrbpq_1
 Xq5 q5 lclk sel2 pdb dvdd vss sg13g2_dfrbpq_1
 Xq6 q6 lclk q5 pdb dvdd vss sg13g2_dfrbpq_1
 Xsl3 sel3 q5 dvdd vss sg13g2_buf_1                    ; keeps the shifter's load off the feedback
+
+* SWAP OF THE MIRROR PAIRS
+* toggles with the dither step, once a bottom turn, in the dead time; reset at wake so every
+* conversion starts in the same state and 64 periods hold 32 of each
+Xchop chop chopn lclk chopn pdb dvdd vss sg13g2_dfrbp_1
 .ends pulsegen

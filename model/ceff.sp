@@ -14,8 +14,10 @@ Rin vin_s vin 10k
 Xlpd avdd dvdd 0 pd pd_h pdb_h lsup_fs
 Xbias avdd 0 pd_h pdb_h nbias pcas ncas bias
 Xvi avdd 0 vin vref vg vr vr nbias pcas ncas pd_h pdb_h vi
-Xmir avdd 0 vg pcas ncas ngd pd_h pdb_h mirror
-Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb pd_h pdb_h intcore
+Xmir avdd 0 vg pcas ngd pd_h pdb_h mirror
+Xcore avdd 0 vg pcas ngd ncas vint vhold up upb dn dnb chop_h chopb_h pd_h pdb_h intcore
+Vchop chop_h 0 0                                           ; the swap state a wake starts in
+Vchopb chopb_h 0 {vdd}
 Xcint vint 0 cint
 Vhold vhold 0 0.5
 
