@@ -34,6 +34,8 @@ Vref vref_s 0 1.1
 Rref vref_s vref 100
 Vin vin_s 0 {vin}
 Rin vin_s vin 10k
+* the swap through its shifter, as the pulse generator drives it: state 0 unless a deck alters it
+Vchop chop 0 0
 
 * BLOCKS, WIRED AS IN MASVIF
 {wiring}
@@ -71,6 +73,19 @@ alter Vdnb dc = 0
 dc Vin 1.3 1.5 0.005
 let idn = -i(Vint)
 wrdata dc_dn.dat idn
+* SWAP STATE 1
+let vd = v(dvdd)[0]
+alter Vchop dc = $&vd
+dc Vin 1.3 1.5 0.005
+let idn1 = -i(Vint)
+wrdata dc_dn1.dat idn1
+alter Vup dc = $&va
+alter Vupb dc = 0
+alter Vdn dc = 0
+alter Vdnb dc = $&va
+dc Vin 1.3 1.5 0.005
+let iup1 = i(Vint)
+wrdata dc_up1.dat iup1
 .endc
 .end
 """
@@ -279,7 +294,7 @@ def select(code):
     return SELECT.format(**bits)
 
 
-ANALOG = ["Xlpd", "Xbias", "Xvi", "Xmir", "Xcore"]
+ANALOG = ["Xlpd", "Xbias", "Xvi", "Xmir", "Xcore", "Xlsc"]
 NODE = ["Xcint", "Cwint", "Xlad", "Xchi", "Xclo"]
 
 
@@ -342,23 +357,50 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "3.3"))
 
 
+def read_currents(folder):
+    """Up and down currents at the model inputs in both swap states, vh, vhold and the taps at 1.4 V."""
+    vin, columns = read(folder, "dc_up.dat", 3 + calibrate.TAPS)
+    result = {}
+    raw = {"up": columns[0]}
+    for name in ("dn", "up1", "dn1"):
+        vin_other, (raw[name],) = read(folder, f"dc_{name}.dat", 1)
+        if not np.array_equal(vin, vin_other):
+            raise MeasureError(f"dc_up.dat and dc_{name}.dat differ in vin")
+    result["up"], result["down"] = calibrate.currents(vin, raw["up"], raw["dn"])
+    result["up1"], result["down1"] = calibrate.currents(vin, raw["up1"], raw["dn1"])
+    middle = int(np.argmin(np.abs(vin - 1.4)))
+    result["vh"] = float(columns[1][middle])
+    result["vhold"] = float(columns[2][middle])
+    result["taps"] = [float(column[middle]) for column in columns[3:]]
+    if np.any(np.diff(result["taps"]) <= 0) or not result["taps"][-1] < result["vh"]:
+        raise MeasureError("ladder taps are not in order below vh")
+    return result
+
+
+def read_thresholds(folder, vdd):
+    """Each comparator's threshold in place against its tap: hi, lo at tap 0 and at tap 15, V."""
+    shifts = {}
+    for name, column in (("hi", "hip"), ("lo0", "lop"), ("lo15", "lop")):
+        time, (vint, clock, output, tap) = read(folder, f"vth_{name}.dat", 4)
+        instants = calibrate.falling_edges(time, clock, vdd)
+        decided = measure.crossings(time, output, 0.5 * vdd)
+        decided = decided[decided > RELEASE]
+        if len(decided) == 0:
+            raise MeasureError(f"vth_{name}.dat: the comparator never decided")
+        level, width = calibrate.threshold(time, vint, instants, decided[0])
+        shifts[name] = level - tap[0]
+    return shifts
+
+
 def calibrate_from(folder, corner):
     """Model parameters from the runs in folder, and the figures that go with them."""
     vdd = supply()
     figures = {}
 
     # CURRENTS AND TAPS
-    vin, columns = read(folder, "dc_up.dat", 3 + calibrate.TAPS)
-    vin_dn, (down,) = read(folder, "dc_dn.dat", 1)
-    if not np.array_equal(vin, vin_dn):
-        raise MeasureError("dc_up.dat and dc_dn.dat differ in vin")
-    up, down = calibrate.currents(vin, columns[0], down)
-    middle = int(np.argmin(np.abs(vin - 1.4)))
-    vh = float(columns[1][middle])
-    vhold = float(columns[2][middle])
-    taps = [float(column[middle]) for column in columns[3:]]
-    if np.any(np.diff(taps) <= 0) or not taps[-1] < vh:
-        raise MeasureError("ladder taps are not in order below vh")
+    dc = read_currents(folder)
+    up, down, up1, down1 = dc["up"], dc["down"], dc["up1"], dc["down1"]
+    vh, vhold, taps = dc["vh"], dc["vhold"], dc["taps"]
 
     # C_EFF AT 1.5 V
     capacitance = {}
@@ -373,17 +415,9 @@ def calibrate_from(folder, corner):
         figures[f"i_held_{direction}15_ua"] = current * 1e6
 
     # THRESHOLDS IN PLACE
-    shifts = {}
-    for name, column in (("hi", "hip"), ("lo0", "lop"), ("lo15", "lop")):
-        time, (vint, clock, output, tap) = read(folder, f"vth_{name}.dat", 4)
-        instants = calibrate.falling_edges(time, clock, vdd)
-        decided = measure.crossings(time, output, 0.5 * vdd)
-        decided = decided[decided > RELEASE]
-        if len(decided) == 0:
-            raise MeasureError(f"vth_{name}.dat: the comparator never decided")
-        level, width = calibrate.threshold(time, vint, instants, decided[0])
-        shifts[name] = level - tap[0]
-        figures[f"vth_{name}_mv"] = shifts[name] * 1e3
+    shifts = read_thresholds(folder, vdd)
+    for name, shift in shifts.items():
+        figures[f"vth_{name}_mv"] = shift * 1e3
 
     # TURNS AND THE AGREEMENT RAMP AT 1.4 V
     time, (vint, clock_hi, clock_lo, hip, lop) = read(folder, "loop.dat", 5)
@@ -407,6 +441,8 @@ def calibrate_from(folder, corner):
         "vin": [float(v) for v in INPUTS],
         "i_up": [float(v) for v in up],
         "i_dn": [float(v) for v in down],
+        "i_up1": [float(v) for v in up1],
+        "i_dn1": [float(v) for v in down1],
         "c_up": capacitance["up"],
         "c_dn": capacitance["dn"],
         "vh": vh,
@@ -432,8 +468,15 @@ def calibrate_from(folder, corner):
         "dead_top_clk": restart_top / CLOCK, "dead_bottom_clk": restart_bottom / CLOCK,
     })
 
-    # CONSTANTS AGAINST DESIGN
-    figures["ratio_du"] = down[at[1.4]] / up[at[1.4]]
+    figures.update({
+        "i_up13_1_ua": up1[at[1.3]] * 1e6, "i_up15_1_ua": up1[at[1.5]] * 1e6,
+        "i_dn13_1_ua": down1[at[1.3]] * 1e6, "i_dn15_1_ua": down1[at[1.5]] * 1e6,
+    })
+
+    # CONSTANTS AGAINST DESIGN: the ratio in each swap state and over a pair of periods
+    figures["ratio_du_0"] = down[at[1.4]] / up[at[1.4]]
+    figures["ratio_du_1"] = down1[at[1.4]] / up1[at[1.4]]
+    figures["ratio_du"] = 0.5 * (figures["ratio_du_0"] + figures["ratio_du_1"])
     figures["window_v"] = vh - float(np.mean(taps))
     figures["ceff_pf"] = capacitance["up"] * 1e12
 

@@ -22,7 +22,7 @@ TAPS = 16
 PARAMS_TT = ROOT / "model" / "params_tt.json"
 
 # design values of the constants row
-DESIGN_RATIO = (18 / 11) / (13 / 8)     # I_d/I_u from the finger counts, 1.0070
+DESIGN_RATIO = 1.0070                   # I_d/I_u: 1:1 pairs and the mirror's fixed branch (ratio bench)
 DESIGN_WINDOW = 0.5                     # vh minus the mean tap, V
 DESIGN_CEFF = 5.08e-12                  # 5.0 pF of cint plus 80 fF of node, F
 
@@ -166,13 +166,17 @@ def turn(time, vint, instants, decided, fit=4, hold=(2, 4)):
 
 KEYS = ("corner", "vin", "i_up", "i_dn", "c_up", "c_dn", "vh", "taps", "vhold", "vos_hi", "vos_lo",
         "t_L", "restart", "T_clk", "dither")
+SWAPPED = ("i_up1", "i_dn1")    # the currents in swap state 1; i_up and i_dn are state 0's
 
 
 def check(params):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise ValueError(f"model parameters lack {', '.join(missing)}")
-    for key in ("i_up", "i_dn", "vin"):
+    present = [key for key in SWAPPED if key in params]
+    if present and len(present) != len(SWAPPED):
+        raise ValueError("model parameters give one swap state's current without the other")
+    for key in ("i_up", "i_dn", "vin", *present):
         if len(params[key]) != len(params["vin"]) or len(params["vin"]) < 2:
             raise ValueError(f"{key} must have one value for each vin")
     if len(params["taps"]) != TAPS:
@@ -183,7 +187,7 @@ def design(params, vin):
     """turnmap Design at the parameters' corner and the given input(s) (V).
 
     The down ramp keeps its own capacitance: the map's one C_eff is the up ramp's, so I_d is
-    scaled by C_up/C_dn.
+    scaled by C_up/C_dn. Parameters with i_up1 and i_dn1 give the map the swap state 1 currents.
     """
     check(params)
     vin = np.asarray(vin, float)
@@ -192,12 +196,16 @@ def design(params, vin):
         raise ValueError(f"vin outside {grid[0]} to {grid[-1]} V")
     up = np.interp(vin, grid, params["i_up"])
     down = np.interp(vin, grid, params["i_dn"]) * params["c_up"] / params["c_dn"]
+    swapped = {}
+    if "i_up1" in params:
+        swapped = {"I_u1": np.interp(vin, grid, params["i_up1"]),
+                   "I_d1": np.interp(vin, grid, params["i_dn1"]) * params["c_up"] / params["c_dn"]}
     clock = params["T_clk"]
     dead = int(np.floor(params["restart"] / clock))
     return Design(I_u=up, I_d=down, C_eff=params["c_up"], vh=params["vh"], vl_taps=tuple(params["taps"]),
                   dither=tuple(params["dither"]), t_L=params["t_L"], D=dead, T_clk=clock,
                   t_g=params["restart"] - dead * clock, vos_hi=params["vos_hi"], vos_lo=params["vos_lo"],
-                  v_wake=params["vhold"])
+                  v_wake=params["vhold"], **swapped)
 
 
 def load(path=PARAMS_TT):

@@ -33,8 +33,8 @@ class Turns:
 
 @dataclass(frozen=True)
 class Design:
-    I_u: object                # up current into vint, A (a number or an array)
-    I_d: object                # down current out of vint, A
+    I_u: object                # up current into vint, A (a number or an array), swap state 0
+    I_d: object                # down current out of vint, A, swap state 0
     C_eff: object              # capacitance of the whole vint node, F
     vh: float = 1.0            # top threshold, V
     vl_taps: tuple = (0.482, 0.494, 0.506, 0.518)   # bottom threshold of each dither code, V
@@ -46,9 +46,13 @@ class Design:
     vos_hi: object = 0.0       # top threshold shift (offset plus kick), V
     vos_lo: object = 0.0       # bottom threshold shift (offset plus kick), V
     v_wake: float = 0.5        # vint held in power-down, V
+    I_u1: object = None        # up current in swap state 1, A; None: as in state 0
+    I_d1: object = None        # down current in swap state 1, A; None: as in state 0
 
     def __post_init__(self):
-        for name in ("I_u", "I_d", "C_eff"):
+        for name in ("I_u", "I_d", "C_eff", "I_u1", "I_d1"):
+            if getattr(self, name) is None:
+                continue
             value = np.asarray(getattr(self, name), float)
             if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value <= 0):
                 raise ValueError(f"{name} must be positive and finite")
@@ -76,6 +80,17 @@ class Design:
     @property
     def s_d(self):
         return np.asarray(self.I_d, float) / np.asarray(self.C_eff, float)
+
+    def slopes(self, state):
+        """Up and down slopes in a swap state, V/s.
+
+        The pairs that make I_u and I_d swap roles once a bottom turn: up ramp n and down ramp n
+        run in state n % 2, counted from the wake's up ramp in state 0.
+        """
+        up = self.I_u1 if state % 2 and self.I_u1 is not None else self.I_u
+        down = self.I_d1 if state % 2 and self.I_d1 is not None else self.I_d
+        C = np.asarray(self.C_eff, float)
+        return np.asarray(up, float) / C, np.asarray(down, float) / C
 
     def restart_delay(self):
         """Deciding edge to the opposite ramp's start, s.
@@ -105,12 +120,12 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
         raise ValueError("at least two top turns are needed")
 
     T = design.T_clk
-    s_u = design.s_u
-    s_d = design.s_d
+    states = [design.slopes(0), design.slopes(1)]
     vh = design.vh + np.asarray(design.vos_hi, float)
     vl_shift = np.asarray(design.vos_lo, float)
     restart = design.restart_delay()
-    shape = np.broadcast(phase, s_u, s_d, vh, vl_shift).shape
+    shape = np.broadcast(phase, *states[0], *states[1], vh, vl_shift).shape
+    s_u, s_d = states[0]
 
     # WAKE: up ramp from v_wake at the release instant
     start = np.broadcast_to(phase * T, shape).astype(float)
@@ -119,6 +134,8 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
     rising.append(start + (SPAN_LEVEL - v) / s_u)
 
     for turn in range(top_turns):
+        s_u, s_d = states[turn % 2]
+
         # TOP TURN
         cross = start + (vh - v) / s_u
         edge = edge_after(np.maximum(cross, start), T)
@@ -137,8 +154,9 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
         bottom.append(edge)
         v_bottom.append(v)
 
-        # NEXT UP RAMP
+        # NEXT UP RAMP, in the other swap state
         start = edge + restart
+        s_u = states[(turn + 1) % 2][0]
         if turn == 0:
             rising.append(start + (SPAN_LEVEL - v) / s_u)
 
@@ -153,17 +171,25 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
 
 
 def mean_period(design):
-    """Period on average over turn phases, s.
+    """Period on average over turn phases and the two swap states, s.
 
     Each turn waits on average half a clock for its edge, which lengthens the ramp before it
-    and the ramp after it; the latency t_L lengthens only the ramp after it.
+    and the ramp after it; the latency t_L lengthens only the ramp after it. A period runs a
+    down ramp in one state and an up ramp in the other, so over two periods each state's
+    ramps and turns count once.
     """
     T = design.T_clk
     vl = np.mean([design.vl_taps[code] for code in design.dither]) + np.asarray(design.vos_lo)
     window = design.vh + np.asarray(design.vos_hi) - vl
-    r = design.s_d / design.s_u
-    ramps = window * (1 / design.s_u + 1 / design.s_d)
     dead = 2 * design.restart_delay()
-    waits = (T / 2) * (2 + r + 1 / r)
-    latency = design.t_L * (r + 1 / r)
-    return ramps + dead + waits + latency
+    total = 0.0
+    for state in (0, 1):
+        s_u, s_d = design.slopes(state)
+        other_u = design.slopes(state + 1)[0]
+        ramps = window * (1 / s_u + 1 / s_d)
+        # the top turn's overshoot s_u (wait + t_L) is taken back by the down ramp at s_d; the
+        # bottom turn's by the next up ramp, in the other state
+        waits = (T / 2) * (2 + s_u / s_d + s_d / other_u)
+        latency = design.t_L * (s_u / s_d + s_d / other_u)
+        total = total + ramps + dead + waits + latency
+    return total / 2

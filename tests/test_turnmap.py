@@ -82,8 +82,37 @@ def test_dither_code_sets_each_bottom_turn():
     assert result.v_bottom[:4] == pytest.approx([0.6, 0.4, 0.4, 0.6], abs=1e-3)
 
 
+def test_swap_states_alternate_from_the_wake():
+    # 1 pF, 0.5 V: state 0 runs 100 ns up and 25 ns down, state 1 50 ns up and 100 ns down;
+    # up ramp n and down ramp n run in state n % 2
+    T = 1e-12
+    d = design(I_u=5e-6, I_d=20e-6, I_u1=10e-6, I_d1=5e-6, C_eff=1e-12, T_clk=T, D=1)
+    result = turns(d, phase=0.0, top_turns=6)
+    for n in (1, 2, 3, 4):
+        down = (result.bottom[n] - result.top[n]) * T
+        up = (result.top[n + 1] - result.bottom[n]) * T
+        assert down == pytest.approx([25e-9, 100e-9][n % 2], abs=8 * T)
+        assert up == pytest.approx([100e-9, 50e-9][(n + 1) % 2], abs=8 * T)
+
+
+def test_mismatch_that_alternates_cancels_over_two_periods():
+    # a ratio of 1.007 on average: +3 % in state 0, -1.6 % in state 1; the mean period is that
+    # of the unswapped 1.007 within the second-order term of the spread
+    T = 1e-12
+    common = dict(C_eff=1e-12, T_clk=T, D=1)
+    plain = design(I_u=10e-6, I_d=10.07e-6, **common)
+    chopped = design(I_u=10e-6 / 1.0115, I_d=10.07e-6 * 1.0115, I_u1=10e-6 * 1.0115,
+                     I_d1=10.07e-6 / 1.0115, **common)
+    a = np.mean(turns(plain, phase=0.3).conversion()) * T
+    b = np.mean(turns(chopped, phase=0.3).conversion()) * T
+    assert b == pytest.approx(a, rel=3e-4)
+    assert mean_period(chopped) == pytest.approx(b, rel=1e-4)
+
+
 @pytest.mark.parametrize("changes", [
     dict(I_u=-5e-6),
+    dict(I_u1=0.0),
+    dict(I_d1=np.array([1e-6, float("inf")])),
     dict(I_d=np.array([1e-6, 0.0])),
     dict(C_eff=float("nan")),
     dict(dither=()),
