@@ -1,14 +1,13 @@
 .subckt mirror avdd vss vg pcas ngd pd_h pdb_h
 
-* FIXED BRANCH OF THE RATIO
-* one 2u finger of MP0's unit at ten times its length adds about I_R/80 to the mirror input,
-* so I_d/I_u = 1 + 1/130 on paper whichever way the pairs stand; the long device carries about
-* a tenth less, 1.0064 to 1.0072 over the corners (ratio bench). It does not swap, and its own
-* mismatch moves the ratio by hundredths of a percent.
-XPf yf vg avdd avdd sg13_hv_pmos w=2u l=20u
-XPfc ngd pcas yf avdd sg13_hv_pmos w=2u l=0.5u
+* NO FIXED BRANCH
+* The slope ratio that keeps the turn phase moving comes from the node, not from a branch here:
+* the swapped 1:1 pairs in intcore give I_d/I_u = 1 on paper, and the down ramp's node carries
+* the NMOS cascode's drain and switch junctions at xd, 0.4 to 0.5 % more than the PMOS side at xu
+* (calibrated C_dn/C_up), so the slopes' ratio is about 0.995. On the turn map with the pairs'
+* measured mismatch, slope ratios of 0.9945 to 0.9955 leave no sample with a flat step at tt,
+* where the 1/130 branch first drawn here (slopes 1.003) left 12 % of them (doc/turn-map.md).
 
 * POWER-DOWN
 XNpd ngd pd_h vss vss sg13_hv_nmos w=1u l=0.5u              ; ties the down gates off
-XPpdf yf pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u          ; level between two off devices
 .ends mirror

@@ -370,233 +370,391 @@ def gate_bar(cell, device, fingers, l, left, right, activ_edge, direction):
 
 
 def dummy_tie(cell, device, index, l, activ_edge, direction):
-    """Ties an end dummy's gate to the outer column beside it, which carries the same net."""
+    """Ties a dummy's gate to the column beside it on the row's outer side, which carries the rail."""
     dummy_x = device["gates"][index]
-    end_x = device["columns"][0 if index == 0 else -1][0]
+    centre = (device["columns"][0][0] + device["columns"][-1][0]) / 2
+    if dummy_x < centre:
+        end_x = max(x for x, net in device["columns"] if x < dummy_x)
+    else:
+        end_x = min(x for x, net in device["columns"] if x > dummy_x)
     y = gate_head(cell, dummy_x, activ_edge, l, direction)
     rect(cell, METAL1, end_x - STRIPE / 2, activ_edge, end_x + STRIPE / 2, y + direction * PAD / 2)
     rect(cell, METAL1, min(end_x, dummy_x), y - PAD / 2, max(end_x, dummy_x), y + PAD / 2)
 
 
-def pair_strap(cell, x0, x1, y_low, y_high):
-    """One Metal2 strap wide enough for two rows of vias, one row from each device that it joins."""
-    rect(cell, METAL2, x0 - PAD / 2, y_low - METAL_WIDTH / 2, x1 + PAD / 2, y_high + METAL_WIDTH / 2)
+# MATCHED PAIRS
+# A pattern names one slot a finger pitch: A or B is a finger of that device with its source on the
+# left, a or b one with its source on the right, D a dummy on the rail, and | a diffusion break one
+# pitch wide, so that every gate of the row stays on the pitch.
+
+def matched(pattern):
+    """Checks that the pattern's two devices have one centroid and one mix of orientations, each
+    device as even as its finger count allows; returns the pattern."""
+    slots = pattern.split()
+    centre = {device: sum(i for i, s in enumerate(slots) if s.upper() == device) for device in "AB"}
+    mix = {device: (slots.count(device), slots.count(device.lower())) for device in "AB"}
+    assert centre["A"] == centre["B"] and mix["A"] == mix["B"], pattern
+    assert abs(mix["A"][0] - mix["A"][1]) <= 1, pattern
+    return pattern
+
+
+def row_width(pattern, l):
+    slots = len(pattern.split())
+    return 2 * END + slots * l + (slots - 1) * INNER
+
+
+def pair_row(cell, x, y, w, l, pattern, nets):
+    """Draws a pattern's row from Activ corner (x, y), one mos() a diffusion between breaks. nets gives
+    A and B as (source, drain) and D its rail. Returns columns by net, gate x and token in order."""
+    slots = pattern.split()
+    pitch = l + INNER
+    columns, gates, tokens = [], [], []
+    start = 0
+    for stop in [i for i, s in enumerate(slots) if s == "|"] + [len(slots)]:
+        segment = slots[start:stop]
+        diffusions = []
+        for token in segment:
+            if token == "D":
+                left, right = nets["D"], nets["D"]
+            else:
+                source, drain = nets[token.upper()]
+                left, right = (source, drain) if token.isupper() else (drain, source)
+            if not diffusions:
+                diffusions.append(left)
+            assert diffusions[-1] == left, f"{pattern}: {token} after {diffusions[-1]}"
+            diffusions.append(right)
+        device = mos(cell, x + start * pitch, y, w, l, diffusions, segment)
+        columns += device["columns"]
+        gates += device["gates"]
+        tokens += segment
+        start = stop + 1
+    return {"columns": columns, "gates": gates, "tokens": tokens}
+
+
+def switch_head(cell, x, activ_edge, l, direction, offset):
+    """A gate head whose contact sits off the gate line: an end column stands nearer its gate than an
+    inner column does, so the end gates' contacts move inward. Returns the contact's x and height."""
+    y = activ_edge + direction * HEAD
+    rect(cell, GATPOLY, x - l / 2, activ_edge, x + l / 2, y + direction * 0.15)
+    return gate_contact(cell, x, y, l, offset), snap(y)
+
+
+def jumper(cell, x, y0, y1):
+    """Metal1 across a strap between two straps of one net, with a via1 at each end."""
+    stub(cell, x, y0, y1)
+    via1(cell, x, y0)
 
 
 def intcore():
     cell = gdstk.Cell("intcore")
 
-    # ROWS, bottom up: substrate tie, down output, down cascode, NMOS switches, gate channel,
-    # PMOS switches, up cascode, up output, well tie
+    # PATTERNS
+    # Each pair is one row, its halves interleaved about one centroid. Thirteen fingers a half is odd:
+    # no mirror-symmetric pattern exists, and as a pair of fingers shares a drain, one finger of each
+    # half ends on a break, both with the source on the left. The cascodes share no rail, so a break
+    # parts every group of one half from the next. Across the row's middle the cascodes' drains sit at
+    # +-0.44, clear of the swap switches' stubs at +-1.03 that come up to the same straps.
+    p_out = matched("D A a B b A | B b A a B b B b A a B | A a A a B b A a B b D")
+    p_cascode = matched("A a | B b B b B | a A a A a A | b B b B b B | A a A a A | B b")
+    # eighteen fingers a half: two dummies inside the row move the halves onto one centroid
+    n_out = matched("D A a B b A a D B b B b A a B b A a B b A a B b A a B b A a A a D B b A a B b D")
+    n_cascode = matched("A a A | B b B b B b B b B | a A a A a A a A a A a A | b B b B b B b B b | a A a")
+
+    # ROWS, bottom up: substrate tie; NMOS pair (ngd bar below); its drain straps na, nb; the cascodes'
+    # source straps na, nb; NMOS cascodes (ncas bar below); nbc, nac; the NMOS swap switches' gate
+    # straps and ngd; NMOS swap switches; xd; NMOS steering and hold; the gate channel; then the same
+    # mirrored: PMOS steering; xu; PMOS swap switches; ngd and gate straps; pa, pb; PMOS cascodes (pcas
+    # bar above); yb, ya of the cascodes; yb, ya of the pair; PMOS pair (vg bar above); well tie.
+    # A rail strap (vss, avdd) sits on each side of every two straps a and b: an a strap and its b strap
+    # run equally long and have the same neighbours. A pair's row and its cascodes keep their own
+    # straps, so their stubs, on different pitches, never meet; a jumper past each end of the cascode
+    # row joins them, a's on the left and b's on the right.
     y_substrate = 0.0
     tie_height = 0.5
-    y_down = y_substrate + tie_height + 1.0     # down output Activ bottom, ngd bar below it
-    y_yd_out = y_down + 2.0 + 0.9               # yd vias of the output row
-    y_yd_cascode = y_yd_out + 0.55              # yd vias of the cascode row
-    y_down_cascode = y_yd_cascode + 1.05        # ncas bar below it
-    y_xd = y_down_cascode + 2.0 + 0.55
-    y_nmos_switches = y_xd + 1.0
-    y_nmos_vias = y_nmos_switches - 0.4         # vias under the NMOS switches
-    y_pd_h = y_nmos_switches + 1.0 + HEAD       # gate straps, NMOS switches
-    y_pdb_h = (y_nmos_vias + y_pd_h) / 2        # gate strap of the up level
+    y_n_out = y_substrate + tie_height + 1.0
+    y_n_shields = [y_n_out + 2.0 + 0.55]        # vss straps on both sides of each a and b group
+    y_na_out = y_n_shields[0] + 0.55            # clear of the dummies' gate ties
+    y_nb_out = y_na_out + 0.55
+    y_n_shields.append(y_nb_out + 0.55)
+    y_na_cas = y_n_shields[-1] + 0.55
+    y_nb_cas = y_na_cas + 0.55
+    y_n_shields.append(y_nb_cas + 0.55)
+    y_n_cascode = y_n_shields[-1] + 1.05        # ncas bar below it
+    y_n_shields.append(y_n_cascode + 2.0 + 0.55)
+    y_nbc = y_n_shields[-1] + 0.55
+    y_nac = y_nbc + 0.55
+    y_n_shields.append(y_nac + 0.55)
+    y_n_chopb = y_n_shields[-1] + 0.55
+    y_n_chop = y_n_chopb + 0.55
+    y_n_ngd = y_n_chop + 0.55
+    y_n_swap = y_n_ngd + 0.55 + HEAD            # gate heads below the NMOS swap switches
+    switch_gap = 0.6                            # gate ends of the two switch rows face each other
+    y_n_steer = y_n_swap + 1.0 + switch_gap
+    # CHANNEL, Metal2, bottom up
+    y_vhold = y_n_steer + 1.0 + HEAD + 0.55     # vhold on the left, avdd on the right
+    y_pd_h = y_vhold + 0.55
     y_dn = y_pd_h + 0.55
     y_dnb = y_dn + 0.55
-    y_up = y_dnb + 0.55                         # gate straps, PMOS switches
+    y_up = y_dnb + 0.55
     y_upb = y_up + 0.55
-    y_pmos_switches = y_upb + HEAD
-    y_pmos_vias = y_pmos_switches + 1.0 + 0.4   # vias over the PMOS switches
-    y_xu = y_pmos_switches + 1.0 + 1.0
-    y_up_cascode = y_xu + 0.55                  # pcas bar above it
-    y_yu_cascode = y_up_cascode + 2.0 + 1.05    # yu vias of the cascode row
-    y_yu_out = y_yu_cascode + 0.55              # yu vias of the output row
-    y_up_out = y_yu_out + 0.55                  # vg bar above it
-    y_well_tie = y_up_out + 2.0 + 1.0
+    y_pdb_h = y_upb + 0.55                      # pdb_h on the left, vss on the right
+    y_p_steer = y_pdb_h + 0.55 + HEAD
+    y_p_swap = y_p_steer + 1.0 + switch_gap
+    y_p_ngd = y_p_swap + 2.0 + HEAD + 0.55
+    y_p_chop = y_p_ngd + 0.55
+    y_p_chopb = y_p_chop + 0.55
+    y_p_shields = [y_p_chopb + 0.55]            # avdd straps on both sides of each a and b group
+    y_pa = y_p_shields[0] + 0.55
+    y_pb = y_pa + 0.55
+    y_p_shields.append(y_pb + 0.55)
+    y_p_cascode = y_p_shields[-1] + 0.55        # pcas bar above it
+    y_p_shields.append(y_p_cascode + 2.0 + 1.05)
+    y_yb_cas = y_p_shields[-1] + 0.55
+    y_ya_cas = y_yb_cas + 0.55
+    y_p_shields.append(y_ya_cas + 0.55)
+    y_yb_out = y_p_shields[-1] + 0.55
+    y_ya_out = y_yb_out + 0.55
+    y_p_shields.append(y_ya_out + 0.55)
+    y_p_out = y_p_shields[-1] + 0.55            # vg bar above it
+    y_well_tie = y_p_out + 2.0 + 1.0
     well_tie_height = 1.0
 
-    # DOWN OUTPUT, 18 fingers of 2u/2u with a dummy on vss at each end
-    down_pattern = "D N N N N N N N N N N N N N N N N N N D"
-    fingers = down_pattern.split()
-    down_nets = ["vss"] + ["vss" if index % 2 == 0 else "yd" for index in range(len(fingers) - 1)] + ["vss"]
-    down_width = 2 * END + len(fingers) * 2.0 + (len(fingers) - 1) * INNER
-    down = mos(cell, -down_width / 2, y_down, 2.0, 2.0, down_nets, fingers)
-    real = [index for index, finger in enumerate(fingers) if finger != "D"]
-    y_ngd = gate_bar(cell, down, real, 2.0, -down_width / 2, down_width / 2, y_down, -1)
-    for index in (0, len(fingers) - 1):
-        dummy_tie(cell, down, index, 2.0, y_down + 2.0, +1)
-    for x, net in down["columns"]:
+    drawn_straps = []
+
+    def strap(devices, nets, y, extra=()):
+        xs = [x for device in devices for x, net in device["columns"] if net in nets] + list(extra)
+        hline(cell, METAL2, min(xs), max(xs), y)
+        drawn_straps.append((min(xs) - PAD / 2, max(xs) + PAD / 2, y))
+
+    # NMOS PAIR, 2u/2u fingers: A = XNa (drain na), B = XNb (drain nb), dummies on vss
+    n_out_width = row_width(n_out, 2.0)
+    n_pair = pair_row(cell, -n_out_width / 2, y_n_out, 2.0, 2.0, n_out,
+                      {"A": ("vss", "na"), "B": ("vss", "nb"), "D": "vss"})
+    real = [index for index, token in enumerate(n_pair["tokens"]) if token != "D"]
+    y_ngd = gate_bar(cell, n_pair, real, 2.0, -n_out_width / 2, n_out_width / 2, y_n_out, -1)
+    for index, token in enumerate(n_pair["tokens"]):
+        if token == "D":
+            dummy_tie(cell, n_pair, index, 2.0, y_n_out + 2.0, +1)
+    for x, net in n_pair["columns"]:
         if net == "vss":
-            rect(cell, METAL1, x - STRIPE / 2, y_substrate + tie_height / 2, x + STRIPE / 2, y_down)
+            rect(cell, METAL1, x - STRIPE / 2, y_substrate + tie_height / 2, x + STRIPE / 2, y_n_out)
         else:
-            stub(cell, x, y_down + 2.0, y_yd_out)
+            stub(cell, x, y_n_out + 2.0, {"na": y_na_out, "nb": y_nb_out}[net])
 
-    # DOWN CASCODE, 18 fingers of 2u/0.5u
-    # No dummies on the cascodes: their mismatch barely moves the output current.
-    cascode_fingers = 18
-    down_cascode_width = 2 * END + cascode_fingers * 0.5 + (cascode_fingers - 1) * INNER
-    down_cascode_nets = ["yd" if index % 2 == 0 else "xd" for index in range(cascode_fingers + 1)]
-    down_cascode = mos(cell, -down_cascode_width / 2, y_down_cascode, 2.0, 0.5, down_cascode_nets,
-                       ["ncas"] * cascode_fingers)
-    y_ncas = gate_bar(cell, down_cascode, range(cascode_fingers), 0.5, -down_cascode_width / 2,
-                      down_cascode_width / 2, y_down_cascode, -1)
-    for x, net in down_cascode["columns"]:
-        if net == "yd":
-            stub(cell, x, y_down_cascode, y_yd_cascode)
+    # NMOS CASCODES, 2u/0.5u fingers: A = XNac (na to nac), B = XNbc (nb to nbc)
+    n_cascode_width = row_width(n_cascode, 0.5)
+    n_cas = pair_row(cell, -n_cascode_width / 2, y_n_cascode, 2.0, 0.5, n_cascode,
+                     {"A": ("na", "nac"), "B": ("nb", "nbc")})
+    y_ncas = gate_bar(cell, n_cas, range(len(n_cas["gates"])), 0.5, -n_cascode_width / 2,
+                      n_cascode_width / 2, y_n_cascode, -1)
+    for x, net in n_cas["columns"]:
+        if net in ("na", "nb"):
+            stub(cell, x, y_n_cascode, {"na": y_na_cas, "nb": y_nb_cas}[net])
         else:
-            stub(cell, x, y_down_cascode + 2.0, y_xd)
-    yd_columns = [x for x, net in down["columns"] + down_cascode["columns"] if net == "yd"]
-    pair_strap(cell, min(yd_columns), max(yd_columns), y_yd_out, y_yd_cascode)
+            stub(cell, x, y_n_cascode + 2.0, {"nac": y_nac, "nbc": y_nbc}[net])
 
-    # NMOS SWITCHES: hold, steering to vint and dump to avdd
-    # Columns vhold, vint, xd, avdd; the xd column sits over a cascode xd column so their vias coincide.
+    # JUMPERS on the pair's gate pitch, so they fall between its columns
+    x_n_jumper = min(x for x in n_pair["gates"] if x > n_cascode_width / 2 + BAR_CONTACT + 0.3)
+    jumper(cell, -x_n_jumper, y_na_out, y_na_cas)
+    jumper(cell, x_n_jumper, y_nb_out, y_nb_cas)
+
+    # SWAP SWITCHES, one row a side about the x column at x = 0:
+    # ngd | chopb_h | a | chop_h | x | chopb_h | b | chop_h | ngd
     switch_l = 0.45
     switch_inner = INNER + 0.2
-    x_nmos_switches = -(END + 2 * switch_l + 1.5 * switch_inner)
-    nmos_switches = mos(cell, x_nmos_switches, y_nmos_switches, 1.0, switch_l,
-                          ["vhold", "vint", "xd", "avdd"], ["pd_h", "dn", "dnb"], inner=switch_inner)
-    for x, net in nmos_switches["columns"]:
-        if net == "xd":
-            stub(cell, x, y_nmos_switches, y_xd)
-        elif net == "vhold":
-            stub(cell, x, y_nmos_switches, y_nmos_vias)
+    x_switches = -(END + 2 * switch_l + 1.5 * switch_inner)
+    inward = 0.05                               # end gates' contacts, toward the row's middle
+    swap_gates = ["chopb_h", "chop_h", "chopb_h", "chop_h"]
+    n_swap = mos(cell, x_switches, y_n_swap, 1.0, switch_l, ["ngd", "nac", "xd", "nbc", "ngd"], swap_gates,
+                 inner=switch_inner)
+    p_swap = mos(cell, x_switches, y_p_swap, 2.0, switch_l, ["ngd", "pa", "xu", "pb", "ngd"], swap_gates,
+                 inner=switch_inner)
+    gate_straps = {}
+    for device, activ_edge, direction, straps in (
+            (n_swap, y_n_swap, -1, {"chop_h": y_n_chop, "chopb_h": y_n_chopb, "ngd": y_n_ngd,
+                                    "nac": y_nac, "nbc": y_nbc}),
+            (p_swap, y_p_swap + 2.0, +1, {"chop_h": y_p_chop, "chopb_h": y_p_chopb, "ngd": y_p_ngd,
+                                          "pa": y_pa, "pb": y_pb})):
+        for index, (x, net) in enumerate(zip(device["gates"], swap_gates)):
+            offset = {0: inward, len(swap_gates) - 1: -inward}.get(index, 0.0)
+            x, y = switch_head(cell, x, activ_edge, switch_l, direction, offset)
+            rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, straps[net])
+            via1(cell, x, straps[net])
+            gate_straps.setdefault((net, straps[net]), []).append(x)
+        for x, net in device["columns"]:
+            if net in straps:
+                stub(cell, x, activ_edge, straps[net])
+                if net == "ngd":
+                    gate_straps.setdefault((net, straps[net]), []).append(x)
+
+    # STEERING AND HOLD, beside the swap switches, their x column on the same line
+    # NMOS: vhold | pd_h | vint | dn | xd | dnb | avdd;  PMOS: vint | upb | xu | up | vss
+    n_steer = mos(cell, x_switches, y_n_steer, 1.0, switch_l, ["vhold", "vint", "xd", "avdd"],
+                  ["pd_h", "dn", "dnb"], inner=switch_inner)
+    p_steer = mos(cell, x_switches + switch_l + switch_inner, y_p_steer, 1.0, switch_l, ["vint", "xu", "vss"],
+                  ["upb", "up"], inner=switch_inner)
+    rect(cell, METAL1, -STRIPE / 2, y_n_swap + 1.0, STRIPE / 2, y_n_steer)
+    rect(cell, METAL1, -STRIPE / 2, y_p_steer + 1.0, STRIPE / 2, y_p_swap)
+    x_edge = -n_out_width / 2
+    channel = {"pd_h": y_pd_h, "dn": y_dn, "dnb": y_dnb, "up": y_up, "upb": y_upb}
+    for device, activ_edge, direction, gate_nets, y_vias in (
+            (n_steer, y_n_steer + 1.0, +1, ["pd_h", "dn", "dnb"],
+             {"vhold": y_vhold, "avdd": y_vhold, "vint": y_vhold}),
+            (p_steer, y_p_steer, -1, ["upb", "up"], {"vss": y_pdb_h, "vint": y_pdb_h})):
+        for index, (x, net) in enumerate(zip(device["gates"], gate_nets)):
+            offset = {0: inward, len(gate_nets) - 1: -inward}.get(index, 0.0)
+            x, y = switch_head(cell, x, activ_edge, switch_l, direction, offset)
+            rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, channel[net])
+            via1(cell, x, channel[net])
+            hline(cell, METAL2, x_edge, x, channel[net])
+        for x, net in device["columns"]:
+            if net == "vint":
+                rect(cell, METAL1, x - STRIPE / 2, activ_edge, x + STRIPE / 2, y_vias[net])
+                stack(cell, x, y_vias[net])
+            elif net in y_vias:
+                stub(cell, x, activ_edge, y_vias[net])
+    x_vint, x_vint_p = column_of(n_steer, "vint"), column_of(p_steer, "vint")
+    vline(cell, METAL3, x_vint, y_vhold, y_pdb_h)
+    hline(cell, METAL3, x_vint, x_vint_p, y_pdb_h)
+    hline(cell, METAL2, x_edge, column_of(n_steer, "vhold"), y_vhold)
+
+    # DUMPS, from the channel to the ties on the right: avdd up, vss down, Metal3 over the rows
+    x_avdd = -x_switches + 1.1
+    x_vss = x_avdd + 0.8
+    hline(cell, METAL2, column_of(n_steer, "avdd"), x_avdd, y_vhold)
+    via2(cell, x_avdd, y_vhold)
+    vline(cell, METAL3, x_avdd, y_vhold, y_well_tie + well_tie_height / 2)
+    stack(cell, x_avdd, y_well_tie + well_tie_height / 2)
+    hline(cell, METAL2, column_of(p_steer, "vss"), x_vss, y_pdb_h)
+    via2(cell, x_vss, y_pdb_h)
+    vline(cell, METAL3, x_vss, y_substrate + tie_height / 2, y_pdb_h)
+    stack(cell, x_vss, y_substrate + tie_height / 2)
+
+    # PMOS CASCODES, 2u/0.5u fingers: A = XPac (ya to pa), B = XPbc (yb to pb)
+    p_cascode_width = row_width(p_cascode, 0.5)
+    p_cas = pair_row(cell, -p_cascode_width / 2, y_p_cascode, 2.0, 0.5, p_cascode,
+                     {"A": ("ya", "pa"), "B": ("yb", "pb")})
+    y_pcas = gate_bar(cell, p_cas, range(len(p_cas["gates"])), 0.5, -p_cascode_width / 2,
+                      p_cascode_width / 2, y_p_cascode + 2.0, +1)
+    for x, net in p_cas["columns"]:
+        if net in ("ya", "yb"):
+            stub(cell, x, y_p_cascode + 2.0, {"ya": y_ya_cas, "yb": y_yb_cas}[net])
         else:
-            rect(cell, METAL1, x - STRIPE / 2, y_nmos_vias, x + STRIPE / 2, y_nmos_switches)
-            stack(cell, x, y_nmos_vias)
-    xd_columns = [x for x, net in down_cascode["columns"] + nmos_switches["columns"] if net == "xd"]
-    hline(cell, METAL2, min(xd_columns), max(xd_columns), y_xd)
+            stub(cell, x, y_p_cascode, {"pa": y_pa, "pb": y_pb}[net])
 
-    # GATE CHANNEL
-    # Gate straps run to the left edge, where the latch's drivers arrive.
-    x_edge = -down_width / 2
-    for x, y in zip(nmos_switches["gates"], (y_pd_h, y_dn, y_dnb)):
-        head = gate_head(cell, x, y_nmos_switches + 1.0, switch_l, +1)
-        rect(cell, METAL1, x - STRIPE / 2, head, x + STRIPE / 2, y)
-        via1(cell, x, y)
-        hline(cell, METAL2, x_edge, x, y)
-
-    # PMOS SWITCHES: dump to vss and steering to vint
-    # Columns vss, xu, vint; the vint column sits over the NMOS switches' vint column.
-    x_vint = column_of(nmos_switches, "vint")
-    pmos_switches_width = 2 * END + 2 * switch_l + switch_inner
-    x_pmos_switches = x_vint - pmos_switches_width + CONT_IN_ACTIV + CONT_SIZE / 2
-    pmos_switches = mos(cell, x_pmos_switches, y_pmos_switches, 1.0, switch_l,
-                          ["vss", "xu", "vint"], ["up", "upb"], inner=switch_inner)
-    for x, y in zip(pmos_switches["gates"], (y_up, y_upb)):
-        head = gate_head(cell, x, y_pmos_switches, switch_l, -1)
-        rect(cell, METAL1, x - STRIPE / 2, y, x + STRIPE / 2, head)
-        via1(cell, x, y)
-        hline(cell, METAL2, x_edge, x, y)
-    for x, net in pmos_switches["columns"]:
-        if net == "xu":
-            stub(cell, x, y_pmos_switches + 1.0, y_xu)
-        else:
-            rect(cell, METAL1, x - STRIPE / 2, y_pmos_switches + 1.0, x + STRIPE / 2, y_pmos_vias)
-            stack(cell, x, y_pmos_vias)
-
-    # UP CASCODE, 13 fingers of 2u/0.5u
-    cascode_fingers = 13
-    up_cascode_width = 2 * END + cascode_fingers * 0.5 + (cascode_fingers - 1) * INNER
-    up_cascode_nets = ["yu" if index % 2 == 0 else "xu" for index in range(cascode_fingers + 1)]
-    up_cascode = mos(cell, -up_cascode_width / 2, y_up_cascode, 2.0, 0.5, up_cascode_nets,
-                     ["pcas"] * cascode_fingers)
-    y_pcas = gate_bar(cell, up_cascode, range(cascode_fingers), 0.5, -up_cascode_width / 2,
-                      up_cascode_width / 2, y_up_cascode + 2.0, +1)
-    for x, net in up_cascode["columns"]:
-        if net == "yu":
-            stub(cell, x, y_up_cascode + 2.0, y_yu_cascode)
-        else:
-            stub(cell, x, y_up_cascode, y_xu)
-    xu_columns = [x for x, net in up_cascode["columns"] + pmos_switches["columns"] if net == "xu"]
-    hline(cell, METAL2, min(xu_columns), max(xu_columns), y_xu)
-
-    # UP OUTPUT, 13 fingers of 2u/2u with a dummy at each end
-    # An odd row ends on avdd at one side and on yu at the other: each dummy takes its neighbour's net.
-    up_pattern = "D P P P P P P P P P P P P P D"
-    fingers = up_pattern.split()
-    up_nets = ["avdd"] + ["avdd" if index % 2 == 0 else "yu" for index in range(len(fingers) - 1)] + ["yu"]
-    up_width = 2 * END + len(fingers) * 2.0 + (len(fingers) - 1) * INNER
-    up = mos(cell, -up_width / 2, y_up_out, 2.0, 2.0, up_nets, fingers)
-    real = [index for index, finger in enumerate(fingers) if finger != "D"]
-    y_vg = gate_bar(cell, up, real, 2.0, -up_width / 2, up_width / 2, y_up_out + 2.0, +1)
-    for index in (0, len(fingers) - 1):
-        dummy_tie(cell, up, index, 2.0, y_up_out, -1)
-    for x, net in up["columns"]:
+    # PMOS PAIR, 2u/2u fingers: A = XPa (drain ya), B = XPb (drain yb), dummies on avdd
+    p_out_width = row_width(p_out, 2.0)
+    p_pair = pair_row(cell, -p_out_width / 2, y_p_out, 2.0, 2.0, p_out,
+                      {"A": ("avdd", "ya"), "B": ("avdd", "yb"), "D": "avdd"})
+    real = [index for index, token in enumerate(p_pair["tokens"]) if token != "D"]
+    y_vg = gate_bar(cell, p_pair, real, 2.0, -p_out_width / 2, p_out_width / 2, y_p_out + 2.0, +1)
+    for index, token in enumerate(p_pair["tokens"]):
+        if token == "D":
+            dummy_tie(cell, p_pair, index, 2.0, y_p_out, -1)
+    for x, net in p_pair["columns"]:
         if net == "avdd":
-            rect(cell, METAL1, x - STRIPE / 2, y_up_out + 2.0, x + STRIPE / 2, y_well_tie + well_tie_height / 2)
+            rect(cell, METAL1, x - STRIPE / 2, y_p_out + 2.0, x + STRIPE / 2, y_well_tie + well_tie_height / 2)
         else:
-            stub(cell, x, y_up_out, y_yu_out)
-    yu_columns = [x for x, net in up["columns"] + up_cascode["columns"] if net == "yu"]
-    pair_strap(cell, min(yu_columns), max(yu_columns), y_yu_cascode, y_yu_out)
+            stub(cell, x, y_p_out, {"ya": y_ya_out, "yb": y_yb_out}[net])
+    x_p_jumper = min(x for x in p_pair["gates"] if x > p_cascode_width / 2 + BAR_CONTACT + 0.3)
+    jumper(cell, -x_p_jumper, y_ya_cas, y_ya_out)
+    jumper(cell, x_p_jumper, y_yb_cas, y_yb_out)
 
-    # POWER-DOWN LEVELS, 0.5u/0.5u beside the cascodes
-    # Each source column continues a supply column of the output row beside it. The gates come from
-    # the channel's pd_h and pdb_h straps on Metal3, above the other Metal2 straps.
-    level_clear = BAR_OVERHANG + 2.0
-    level_size = 0.5
-    x_level_vss = max(x for x, net in down["columns"]
-                      if net == "vss" and x < -down_cascode_width / 2 - level_clear)
-    down_level = mos(cell, x_level_vss - CONT_IN_ACTIV - CONT_SIZE / 2, y_down_cascode, level_size, level_size,
-                     ["vss", "yd"], ["pd_h"])
-    rect(cell, METAL1, x_level_vss - STRIPE / 2, y_down + 2.0, x_level_vss + STRIPE / 2, y_down_cascode)
-    stub(cell, column_of(down_level, "yd"), y_down_cascode, y_yd_cascode)
-    x_pd_h = down_level["gates"][0]
-    head = gate_head(cell, x_pd_h, y_down_cascode + level_size, level_size, +1)
-    y_pd_h_stack = head + 0.5
-    rect(cell, METAL1, x_pd_h - STRIPE / 2, head, x_pd_h + STRIPE / 2, y_pd_h_stack)
-    stack(cell, x_pd_h, y_pd_h_stack)
-    vline(cell, METAL3, x_pd_h, y_pd_h_stack, y_pd_h)
-    via2(cell, x_pd_h, y_pd_h)
+    # DRAIN STRAPS, a and b alike
+    for y in (y_na_out, y_nb_out):
+        strap([n_pair], ("na", "nb"), y)
+    for y in (y_na_cas, y_nb_cas):
+        strap([n_cas], ("na", "nb"), y, (-x_n_jumper, x_n_jumper))
+    for y in (y_nac, y_nbc):
+        strap([n_cas, n_swap], ("nac", "nbc"), y)
+    for y in (y_pa, y_pb):
+        strap([p_cas, p_swap], ("pa", "pb"), y)
+    for y in (y_ya_cas, y_yb_cas):
+        strap([p_cas], ("ya", "yb"), y, (-x_p_jumper, x_p_jumper))
+    for y in (y_ya_out, y_yb_out):
+        strap([p_pair], ("ya", "yb"), y)
 
-    x_level_avdd = max(x for x, net in up["columns"]
-                       if net == "avdd" and x < -up_cascode_width / 2 - level_clear)
-    y_up_level = y_up_cascode + 2.0 - level_size
-    up_level = mos(cell, x_level_avdd - CONT_IN_ACTIV - CONT_SIZE / 2, y_up_level, level_size, level_size,
-                   ["avdd", "yu"], ["pdb_h"])
-    rect(cell, METAL1, x_level_avdd - STRIPE / 2, y_up_cascode + 2.0, x_level_avdd + STRIPE / 2, y_up_out)
-    stub(cell, column_of(up_level, "yu"), y_up_cascode + 2.0, y_yu_cascode)
-    x_pdb_h = up_level["gates"][0]
-    head = gate_head(cell, x_pdb_h, y_up_level, level_size, -1)
-    y_pdb_h_stack = head - 0.5
-    rect(cell, METAL1, x_pdb_h - STRIPE / 2, y_pdb_h_stack, x_pdb_h + STRIPE / 2, head)
-    stack(cell, x_pdb_h, y_pdb_h_stack)
-    vline(cell, METAL3, x_pdb_h, y_pdb_h, y_pdb_h_stack)
-    via2(cell, x_pdb_h, y_pdb_h)
-    hline(cell, METAL2, x_edge, x_pdb_h, y_pdb_h)
+    # SHIELDS, a rail strap beside each group of a and b straps as long as they are, so that every a or
+    # b strap has a rail on one side and its partner on the other; the dump spines tie them to the rails
+    for y_shields, y_straps, x_rail in ((y_n_shields, (y_na_out, y_na_out, y_nb_cas, y_nac, y_nac), x_vss),
+                                        (y_p_shields, (y_pa, y_pa, y_ya_cas, y_ya_out, y_ya_out), x_avdd)):
+        for y, y_beside in zip(y_shields, y_straps):
+            (x0, x1), = [(x0, x1) for x0, x1, y1 in drawn_straps if y1 == y_beside]
+            rect(cell, METAL2, x0, y - METAL_WIDTH / 2, x1, y + METAL_WIDTH / 2)
+            via2(cell, x_rail, y)
+
+    # POWER-DOWN LEVELS, 0.5u/0.5u beside the cascodes, left of the jumpers: a | gate | rail | gate | b
+    # The rail column continues a rail column of the pair's row; both gates meet on Metal2 and rise on
+    # Metal3 to the channel's pd_h or pdb_h strap.
+    level = 0.5
+    level_half = END + level + INNER / 2            # rail column to the Activ's end
+    for pair, x_jumper, y_level, rail, straps, y_row, y_gate_strap, direction in (
+            (n_pair, x_n_jumper, y_n_cascode, "vss", {"na": y_na_out, "nb": y_nb_out}, y_n_out + 2.0,
+             y_pd_h, +1),
+            (p_pair, x_p_jumper, y_p_cascode + 2.0 - level, "avdd", {"ya": y_ya_out, "yb": y_yb_out}, y_p_out,
+             y_pdb_h, -1)):
+        x_rail = max(x for x, net in pair["columns"] if net == rail and x + level_half < -x_jumper - 0.6)
+        nets = list(straps)
+        device = mos(cell, x_rail - level_half, y_level, level, level, [nets[0], rail, nets[1]],
+                     ["pd_h" if rail == "vss" else "pdb_h"] * 2)
+        y_edge = y_level if rail == "vss" else y_level + level
+        rect(cell, METAL1, x_rail - STRIPE / 2, y_row, x_rail + STRIPE / 2, y_edge)
+        for x, net in device["columns"]:
+            if net in straps:
+                stub(cell, x, y_edge, straps[net])
+        gate_edge = y_level + level if rail == "vss" else y_level
+        for x in device["gates"]:
+            y_head = gate_head(cell, x, gate_edge, level, direction)
+            via1(cell, x, y_head)
+        hline(cell, METAL2, device["gates"][0], device["gates"][1], y_head)
+        via2(cell, x_rail, y_head)
+        vline(cell, METAL3, x_rail, y_head, y_gate_strap)
+        via2(cell, x_rail, y_gate_strap)
+        if rail == "avdd":
+            hline(cell, METAL2, x_edge, x_rail, y_pdb_h)
+
+    # NGD AND SWAP GATES, Metal3 spines at the left edge joining both sides
+    # ngd rises from the NMOS pair's gate bar past the NMOS swap switches to the PMOS ones.
+    x_ngd = x_edge - BAR_CONTACT
+    x_spine = {"chop_h": x_edge + 1.0, "chopb_h": x_edge + 1.6, "ngd": x_ngd}
+    # both gate straps of a side reach its b stub, as they reach its a stub
+    for (net, y), xs in gate_straps.items():
+        side = [x for (name, y1), others in gate_straps.items()
+                if name != "ngd" and (y1 > y_vhold) == (y > y_vhold) for x in others]
+        hline(cell, METAL2, x_spine[net], max(xs) if net == "ngd" else max(side), y)
+        via2(cell, x_spine[net], y)
+    for net in ("chop_h", "chopb_h"):
+        ys = [y for name, y in gate_straps if name == net]
+        vline(cell, METAL3, x_spine[net], min(ys), max(ys))
+    via2(cell, x_ngd, y_ngd)
+    vline(cell, METAL3, x_ngd, y_ngd, y_p_ngd)
 
     # TIES
-    tap(cell, -down_width / 2, down_width / 2, y_substrate, tie_height, substrate=True)
-    tap(cell, -up_width / 2, up_width / 2, y_well_tie, well_tie_height, substrate=False)
-
-    # SPINES, Metal3: vint between the switch rows, the dumps to their supplies
-    vline(cell, METAL3, x_vint, y_nmos_vias, y_pmos_vias)
-    x_avdd = column_of(nmos_switches, "avdd")
-    vline(cell, METAL3, x_avdd, y_nmos_vias, y_well_tie + well_tie_height / 2)
-    stack(cell, x_avdd, y_well_tie + well_tie_height / 2)
-    x_vss = column_of(pmos_switches, "vss")
-    vline(cell, METAL3, x_vss, y_substrate + tie_height / 2, y_pmos_vias)
-    stack(cell, x_vss, y_substrate + tie_height / 2)
-    hline(cell, METAL2, x_edge, column_of(nmos_switches, "vhold"), y_nmos_vias)
+    tap(cell, -n_out_width / 2, n_out_width / 2, y_substrate, tie_height, substrate=True)
+    tap(cell, -p_out_width / 2, p_out_width / 2, y_well_tie, well_tie_height, substrate=False)
 
     # WELL, IMPLANT AND THICK OXIDE
-    rect(cell, PSD, -up_width / 2 - PSD_AROUND_PMOS, y_pmos_switches - PSD_AROUND_PMOS,
-         up_width / 2 + PSD_AROUND_PMOS, y_up_out + 2.0 + PSD_AROUND_PMOS)
-    rect(cell, NWELL, -up_width / 2 - NWELL_AROUND_ACTIV, y_pmos_switches - NWELL_AROUND_ACTIV,
-         up_width / 2 + NWELL_AROUND_ACTIV, y_well_tie + well_tie_height + NWELL_AROUND_ACTIV)
-    rect(cell, THICKGATEOX, -down_width / 2 - BAR_OVERHANG - TGO_AROUND_ACTIV, y_substrate - TGO_AROUND_ACTIV,
-         down_width / 2 + BAR_OVERHANG + TGO_AROUND_ACTIV, y_well_tie + well_tie_height + TGO_AROUND_ACTIV)
+    rect(cell, PSD, -p_out_width / 2 - PSD_AROUND_PMOS, y_p_steer - PSD_AROUND_PMOS,
+         p_out_width / 2 + PSD_AROUND_PMOS, y_p_out + 2.0 + PSD_AROUND_PMOS)
+    rect(cell, NWELL, -p_out_width / 2 - NWELL_AROUND_ACTIV, y_p_steer - NWELL_AROUND_ACTIV,
+         p_out_width / 2 + NWELL_AROUND_ACTIV, y_well_tie + well_tie_height + NWELL_AROUND_ACTIV)
+    rect(cell, THICKGATEOX, -n_out_width / 2 - BAR_OVERHANG - TGO_AROUND_ACTIV, y_substrate - TGO_AROUND_ACTIV,
+         n_out_width / 2 + BAR_OVERHANG + TGO_AROUND_ACTIV, y_well_tie + well_tie_height + TGO_AROUND_ACTIV)
 
     # PORTS
     x_port = x_edge + 0.5
     port(cell, METAL1, "avdd", 0, y_well_tie + well_tie_height / 2)
     port(cell, METAL1, "vss", 0, y_substrate + tie_height / 2)
-    port(cell, METAL2, "vg", -up_width / 2 - BAR_CONTACT, y_vg)
-    port(cell, METAL2, "pcas", -up_cascode_width / 2 - BAR_CONTACT, y_pcas)
-    port(cell, METAL2, "ncas", -down_cascode_width / 2 - BAR_CONTACT, y_ncas)
-    port(cell, METAL2, "ngd", -down_width / 2 - BAR_CONTACT, y_ngd)
+    port(cell, METAL2, "vg", -p_out_width / 2 - BAR_CONTACT, y_vg)
+    port(cell, METAL2, "pcas", -p_cascode_width / 2 - BAR_CONTACT, y_pcas)
+    port(cell, METAL2, "ncas", -n_cascode_width / 2 - BAR_CONTACT, y_ncas)
+    port(cell, METAL2, "ngd", x_ngd + 0.5, y_ngd)
     port(cell, METAL3, "vint", x_vint, (y_dnb + y_up) / 2)
-    port(cell, METAL2, "vhold", x_port, y_nmos_vias)
-    for name, y in (("pd_h", y_pd_h), ("dn", y_dn), ("dnb", y_dnb), ("up", y_up), ("upb", y_upb)):
+    port(cell, METAL2, "chop_h", x_spine["chop_h"] + 0.5, y_n_chop)
+    port(cell, METAL2, "chopb_h", x_spine["chopb_h"] + 0.5, y_n_chopb)
+    for name, y in (("vhold", y_vhold), ("pd_h", y_pd_h), ("dn", y_dn), ("dnb", y_dnb), ("up", y_up),
+                    ("upb", y_upb), ("pdb_h", y_pdb_h)):
         port(cell, METAL2, name, x_port, y)
-    port(cell, METAL2, "pdb_h", x_port, y_pdb_h)
     return cell
 
 

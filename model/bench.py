@@ -20,8 +20,13 @@ BAND = (0.6, 0.9)           # C_eff slopes and the agreement ramp, centred on th
 HOLD_UP = 0.55
 HOLD_DOWN = 0.95
 RELEASE = 100e-9
-THRESHOLD_LEAD = 8e-3
+# the threshold ramps start THRESHOLD_LEAD before the designed level, which holds a comparator's
+# offset (sigma 4.4 mV) and the taps' lift by the clocked comparator (1 to 3 mV) four times
+# over, and move THRESHOLD_RATE a clock, which brackets the threshold to a clock; a run stops
+# at its first decision, and a decision within two clocks of the start is an error
+THRESHOLD_LEAD = 20e-3
 THRESHOLD_RATE = 0.5e-3     # V a clock
+DC_STEP = 0.005             # V, the 41 model inputs
 
 HEAD = """{title}
 .include {header}
@@ -62,7 +67,7 @@ Vdnb dnb 0 {vdd}
 
 .control
 set num_threads=1
-dc Vin 1.3 1.5 0.005
+dc Vin 1.3 1.5 DCSTEP
 let iup = i(Vint)
 wrdata dc_up.dat iup v(vh) v(vhold) TAPS
 let va = v(avdd)[0]
@@ -70,20 +75,21 @@ alter Vup dc = 0
 alter Vupb dc = $&va
 alter Vdn dc = $&va
 alter Vdnb dc = 0
-dc Vin 1.3 1.5 0.005
+dc Vin 1.3 1.5 DCSTEP
 let idn = -i(Vint)
 wrdata dc_dn.dat idn
 * SWAP STATE 1
 let vd = v(dvdd)[0]
 alter Vchop dc = $&vd
-dc Vin 1.3 1.5 0.005
+dc Vin 1.3 1.5 DCSTEP
 let idn1 = -i(Vint)
 wrdata dc_dn1.dat idn1
+let va = v(avdd)[0]
 alter Vup dc = $&va
 alter Vupb dc = 0
 alter Vdn dc = 0
 alter Vdnb dc = $&va
-dc Vin 1.3 1.5 0.005
+dc Vin 1.3 1.5 DCSTEP
 let iup1 = i(Vint)
 wrdata dc_up1.dat iup1
 .endc
@@ -164,18 +170,24 @@ Vhold_ctl hold 0 pwl(0 1 {release} 1 {release_end} 0)
 Iramp 0 vint {{{current}*(2*hi - 1)}}
 
 .save v(vint) v(clk_hi) v(clk_lo) v(hip) v(lop) v(vh) v(vl)
+* each run stops where its comparator first decides
 .control
 set num_threads=1
+stop when v(hip) > {half}
 tran 0.2n {stop}
 wrdata vth_hi.dat v(vint) v(clk_hi) v(hip) v(vh)
 alterparam hi = 0
 alterparam start = {lo0_start}
 reset
+delete all
+stop when v(lop) > {half}
 tran 0.2n {stop}
 wrdata vth_lo0.dat v(vint) v(clk_lo) v(lop) v(vl)
 alterparam top = 1
 alterparam start = {lo15_start}
 reset
+delete all
+stop when v(lop) > {half}
 tran 0.2n {stop}
 wrdata vth_lo15.dat v(vint) v(clk_lo) v(lop) v(vl)
 .endc
@@ -298,7 +310,7 @@ ANALOG = ["Xlpd", "Xbias", "Xvi", "Xmir", "Xcore", "Xlsc"]
 NODE = ["Xcint", "Cwint", "Xlad", "Xchi", "Xclo"]
 
 
-def decks(environment):
+def decks(environment, lead=THRESHOLD_LEAD, rate=THRESHOLD_RATE, dc_step=DC_STEP):
     common = {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"]}
     taps = " ".join(f"v(xlad.t{k})" for k in range(calibrate.TAPS))
     release = {"release": ns(RELEASE), "release_end": ns(RELEASE + 0.1e-9)}
@@ -306,7 +318,7 @@ def decks(environment):
 
     result["dc"] = (HEAD.format(title="Masvif model: up and down currents against vin, ladder taps", vin=1.4,
                                 wiring=wiring(ANALOG + ["Xlad"]), **common)
-                    + select(0) + DC.replace("TAPS", taps))
+                    + select(0) + DC.replace("TAPS", taps).replace("DCSTEP", f"{dc_step:g}"))
 
     result["ramp"] = (HEAD.format(title="Masvif model: vint ramps at 1.5 V for C_eff", vin=1.5,
                                   wiring=wiring(ANALOG + NODE), **common)
@@ -324,13 +336,13 @@ def decks(environment):
                        + NOISE.format(pair=" ".join(pair_noise(environment["SIGNOFF_NETLIST"]))))
 
     # from 8 mV before the designed level, so a shift of up to 8 mV either way is found
-    ramp = THRESHOLD_RATE / CLOCK * calibrate.DESIGN_CEFF
+    ramp = rate / CLOCK * calibrate.DESIGN_CEFF
     result["vth"] = (HEAD.format(title="Masvif model: thresholds in place, real ladder, clocked", vin=1.4,
                                  wiring=wiring(NODE), **common)
-                     + THRESHOLD.format(hi_start=1.0 - THRESHOLD_LEAD, lo0_start=0.4775 + THRESHOLD_LEAD,
-                                        lo15_start=0.5225 + THRESHOLD_LEAD, current=f"{ramp:.4e}",
-                                        select=SELECT_ALL,
-                                        stop=ns(RELEASE + 2 * THRESHOLD_LEAD / THRESHOLD_RATE * CLOCK), **release))
+                     + THRESHOLD.format(hi_start=1.0 - lead, lo0_start=0.4775 + lead,
+                                        lo15_start=0.5225 + lead, current=f"{ramp:.4e}",
+                                        select=SELECT_ALL, half=f"{0.5 * supply():g}",
+                                        stop=ns(RELEASE + 2 * lead / rate * CLOCK), **release))
     return result
 
 
@@ -387,6 +399,9 @@ def read_thresholds(folder, vdd):
         decided = decided[decided > RELEASE]
         if len(decided) == 0:
             raise MeasureError(f"vth_{name}.dat: the comparator never decided")
+        if np.count_nonzero((instants > RELEASE) & (instants < decided[0])) < 2:
+            raise MeasureError(f"vth_{name}.dat: the comparator decided within two clocks of the "
+                               f"ramp's start: its threshold lies beyond the ramp's lead")
         level, width = calibrate.threshold(time, vint, instants, decided[0])
         shifts[name] = level - tap[0]
     return shifts
@@ -477,6 +492,8 @@ def calibrate_from(folder, corner):
     figures["ratio_du_0"] = down[at[1.4]] / up[at[1.4]]
     figures["ratio_du_1"] = down1[at[1.4]] / up1[at[1.4]]
     figures["ratio_du"] = 0.5 * (figures["ratio_du_0"] + figures["ratio_du_1"])
+    # the slopes' ratio, which the turn map sees: the down ramp's node is a little larger
+    figures["slope_du"] = figures["ratio_du"] * capacitance["up"] / capacitance["dn"]
     figures["window_v"] = vh - float(np.mean(taps))
     figures["ceff_pf"] = capacitance["up"] * 1e12
 

@@ -22,6 +22,11 @@ from model.calibrate import INPUTS, MeasureError
 from model.turnmap import turns
 
 PHASES = 8
+# four times the model bench's threshold ramp, so a sample's thresholds take 20 clocks at most: a
+# threshold to 2 mV, 0.4 % of the window; the currents every 50 mV, between which they are
+# straight to 1e-5 (the linearity rows), interpolated to the 41 inputs
+RATE = 2e-3
+DC_STEP = 0.05
 
 
 def sample_params(folder, base):
@@ -49,6 +54,7 @@ def figures(params, shifts):
         result[f"{tag}_0"] = ratios[0]
         result[f"{tag}_1"] = ratios[1]
         result[tag] = 0.5 * (ratios[0] + ratios[1])
+        result[f"s{tag[1:]}"] = result[tag] * params["c_up"] / params["c_dn"]
     result["vth_hi_mv"] = shifts["hi"] * 1e3
     result["vth_lo_mv"] = 0.5 * (shifts["lo0"] + shifts["lo15"]) * 1e3
     return result
@@ -63,7 +69,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"mono_mc: {base_path.name}: {error}", file=sys.stderr)
         return 1
-    texts = bench.decks(os.environ)
+    texts = bench.decks(os.environ, rate=RATE, dc_step=DC_STEP)
     for name in ("dc", "vth"):
         failure = bench.run(folder, name, texts[name])
         if failure:

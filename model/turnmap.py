@@ -48,6 +48,7 @@ class Design:
     v_wake: float = 0.5        # vint held in power-down, V
     I_u1: object = None        # up current in swap state 1, A; None: as in state 0
     I_d1: object = None        # down current in swap state 1, A; None: as in state 0
+    swap_every: int = 1        # periods between swaps (the design swaps every period)
 
     def __post_init__(self):
         for name in ("I_u", "I_d", "C_eff", "I_u1", "I_d1"):
@@ -70,6 +71,8 @@ class Design:
             raise ValueError("every dither code must index vl_taps")
         if max(self.vl_taps) + abs(np.max(self.vos_lo)) >= self.vh - abs(np.max(self.vos_hi)):
             raise ValueError("every vl tap must lie below vh")
+        if int(self.swap_every) != self.swap_every or self.swap_every < 1:
+            raise ValueError("swap_every must be a whole number of periods, at least 1")
         if not 0 < self.v_wake < self.vh:
             raise ValueError("v_wake must lie below vh")
 
@@ -134,7 +137,7 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
     rising.append(start + (SPAN_LEVEL - v) / s_u)
 
     for turn in range(top_turns):
-        s_u, s_d = states[turn % 2]
+        s_u, s_d = states[(turn // design.swap_every) % 2]
 
         # TOP TURN
         cross = start + (vh - v) / s_u
@@ -156,7 +159,7 @@ def turns(design, phase=0.0, top_turns=FIRST_COUNTED + COUNTED):
 
         # NEXT UP RAMP, in the other swap state
         start = edge + restart
-        s_u = states[(turn + 1) % 2][0]
+        s_u = states[((turn + 1) // design.swap_every) % 2][0]
         if turn == 0:
             rising.append(start + (SPAN_LEVEL - v) / s_u)
 
