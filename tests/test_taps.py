@@ -15,8 +15,9 @@ AVDD = 3.3
 TURN = 120e-9
 
 
-def write_taps(folder, codes, swap=False):
-    """dir_h high for half of each turn; the select lines carry each down ramp's code."""
+def write_taps(folder, codes, swap=False, chop_stuck=False):
+    """dir_h high for half of each turn; the select lines carry each down ramp's code and chop_h
+    the swap state, 0 in the wake's period and toggled after each down ramp."""
     time = np.arange(0, 0.3e-6 + TURN * len(codes), 0.5e-9)
     index = np.floor((time - 0.3e-6) / TURN).astype(int)
     down = (time >= 0.3e-6) & (((time - 0.3e-6) % TURN) < TURN / 2)
@@ -24,7 +25,9 @@ def write_taps(folder, codes, swap=False):
     code = np.array([codes[k] if 0 <= k < len(codes) else 0 for k in index])
     order = (1, 0, 2, 3) if swap else (0, 1, 2, 3)
     bits = [np.where((code >> bit) & 1, AVDD, 0.0) for bit in order]
-    columns = [direction] + bits
+    state = np.where(index < 0, 0, index % 2)
+    chop = np.zeros_like(time) if chop_stuck else np.where(state == 1, AVDD, 0.0)
+    columns = [direction] + bits + [chop]
     table = np.column_stack([c for column in columns for c in (time, column)])
     np.savetxt(folder / "taps.dat", table)
 
@@ -40,6 +43,12 @@ def test_designed_sequence_gives_no_error(tmp_path, capsys):
     figures = run(tmp_path, capsys)
     assert figures["errors"] == 0
     assert figures["turns"] == 24
+    assert figures["swap_errors"] == 0
+
+
+def test_swap_held_in_one_state_is_caught(tmp_path, capsys):
+    write_taps(tmp_path, CHOSEN.dither[:24], chop_stuck=True)
+    assert run(tmp_path, capsys)["swap_errors"] == 12
 
 
 def test_stuck_sequence_is_caught(tmp_path, capsys):
