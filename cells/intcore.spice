@@ -47,4 +47,9 @@ XPpda ya pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 XPpdb yb pdb_h avdd avdd sg13_hv_pmos w=0.5u l=0.5u
 XNpda na pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 XNpdb nb pd_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+* pa and pb sit between an off cascode and PMOS swap switches that an operating point near vss
+* leaves off too: without a level the whole circuit's operating point failed. PMOS pull-downs,
+* drawn in the PMOS well, take them to about |Vtp| in power-down and draw no current there.
+XPpdpa vss pdb_h pa avdd sg13_hv_pmos w=0.5u l=0.5u
+XPpdpb vss pdb_h pb avdd sg13_hv_pmos w=0.5u l=0.5u
 .ends intcore

@@ -2,8 +2,9 @@ Design review
 =============
 
 Three reviews found faults in Masvif, each shown by a failing case: the review of the plan (F1 to F12), a second
-round on the plan and the specification (S1), the review of the first cut (R1 to R7) and the review of the next
-steps (B1 to B5). Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
+round on the plan and the specification (S1), the review of the first cut (R1 to R7), the review of the next
+steps (B1 to B5), and the third round: the landed design (M1 to M4), the next steps (N1 to N5), the chopped
+ratio and the hold node (C1 to C5) and the drawn core (L1 to L4). Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
 run that covers it. A bench is one of ``signoff/masvif.toml`` unless another configuration is named; the runs are
 named in the README's results table. "Open" means the fix is not complete and the item stands in
 ``signoff/pending``.
@@ -174,5 +175,117 @@ named in the README's results table. "Open" means the fix is not complete and th
      - Major
      - Project rows at tt compare the calibrated constants with their design values: I_d/I_u (model_ratio),
        the window (model_window), C_eff (model_ceff), with their tolerances and reasons in signoff/masvif.toml.
-     - ``model`` bench, rows model_ratio, model_window, model_ceff; fault tests/faults/mirror_input_fingers.patch
-       (12 mirror input fingers for 11: ratio 0.923, caught by model_ratio)
+     - ``model`` bench, rows model_ratio (and one a swap state), model_slope, model_window, model_ceff; fault
+       tests/faults/mirror_branch_length.patch (the fixed branch 3u long for 30u; aimed at model_ratio)
+   * - M1
+     - Mismatch, not the finger count, sets the slope ratio: 30 samples gave 1.74 % sigma at 1.5 V (2.24 % at 1.3
+       V) against a 0.7 % margin, and the map fed with them gave a flat or backward step for 9 of 30.
+     - Critical
+     - The ratio is chopped: 1:1 PMOS and NMOS pairs in intcore swap roles once a period in the dead time (chop
+       from a flop in pulsegen through a shifter, reset to state 0 in power-down); a fixed 2u/30u branch in the
+       mirror sets the mean. The mean was moved from 1.007 of current to slopes of 0.996, since the drawn core's
+       down node is 0.85 % larger (doc/turn-map.md). All 30 samples at tt keep a step of 1 to 8 counts.
+     - locked row monotonic_mismatch (``mono_mc`` bench, 30 samples at tt); rows ratio_sigma_* print the sigma per
+       state and for the pair; fault tests/faults/chop_toggle_tied_off.patch
+   * - M2
+     - The reference pin's load is misstated: the ladder draws 4.6 uA from vref also in power-down, and vref pushes
+       12.3 uA into an unpowered avdd at the first operating point.
+     - Major
+     - Open: later work (port tables with the load both ways, i(vref) in the pd bench, the datasheet's rule on vref
+       without avdd).
+     - none yet
+   * - M3
+     - 1 to 2 MHz holds at tt only: single periods run 48 to 52 clocks at slow, 1.3 V and 24 to 26 at fast, 1.5 V.
+     - Major
+     - Open: later work (the band per corner in the README and the datasheet).
+     - none yet
+   * - M4
+     - Power-down moves the thresholds for tens of microseconds: the hold lifts every tap by up to 74 mV, and the
+       control hides it with a 1024-clock rest.
+     - Major
+     - Open: later work (vint held on a node of its own; a rest of at most 100 clocks).
+     - row hold_rest today
+   * - N1
+     - The first plan's directions for M1 cannot work: a fixed delay or a dither rotates the turn phase only while
+       r holds, and degeneration sets the mean, not the spread.
+     - Major
+     - Chopped pairs, as M1. The map with the calibrated node shows the lock from 0.999 to 1.001 of the slopes and
+       bands that work from 0.995 to 0.998 and 1.004 to 1.006; every candidate, failures too, is in doc/turn-
+       map.md.
+     - ``mono_mc`` at three corners; ``python3 -m model.chop_study``
+   * - N2
+     - The CI budget was not priced: whole-circuit runs a sample would take CI to 290 to 395 CPU-minutes.
+     - Major
+     - mono_mc takes DC and short block runs a sample (about 17 CPU-seconds), no whole-circuit run; each bench's
+       CPU budget is priced in the README. Partly open: the cuts of the whole-circuit benches are later work.
+     - ``.ci/run`` CPU figures; README bench table
+   * - N3
+     - Some planned rows of the drawn blocks pass broken blocks (the mirror's linearity, a mean window, twice the
+       bias current, shifters at no corner).
+     - Major
+     - Open: later work, when those blocks are drawn.
+     - none yet
+   * - N4
+     - 250 uW cannot come from gating: the DC floor is about 199 uW and the latch's switching 80 uW.
+     - Major
+     - Open: later work (a power target and named DC cuts).
+     - ``power`` bench
+   * - N5
+     - The macro cannot be judged in kind models: no DRC, LVS or extraction there.
+     - Major
+     - Open: later work (a macro configuration of kind analog once every leaf is drawn).
+     - none yet
+   * - C1
+     - Chopped, the count over mismatch still fails at fast, where no row looked.
+     - Major
+     - mono_mc runs at slow and fast as project rows. Slow holds (6 to 12 counts). At fast, 1 sample of 30 gives -2
+       counts (a 2.8-sigma pair, its ratio alternating by 5 %); the row stands in signoff/pending after 1 of 3
+       recorded attempts, with twice the pairs' area as the next.
+     - rows monotonic_mismatch_slow and monotonic_mismatch_fast
+   * - C2
+     - The count's spread is jitter, not a quarter of a count: 5.5 to 6 counts rms at tt on the map with 0.42 ns a
+       crossing.
+     - Major
+     - Open: later work (jitter on every crossing in the model, the count's rms per corner, the datasheet's
+       figure).
+     - none yet
+   * - C3
+     - A 100-clock rest after reset would release before the ladder settles.
+     - Major
+     - Open: with the hold node (M4); the long rest after reset stays meanwhile.
+     - logic bench
+   * - C4
+     - The hold divider nearly doubles vref's load in power-down.
+     - Major
+     - Open: with the hold node (M4) and the pin's load (M2).
+     - none yet
+   * - C5
+     - The chop adds about 20 uW of DC, since the mirror branch now carries the pair's current.
+     - Minor
+     - Open: later work (the power target); the active power row (<= 450 uW) is still met.
+     - ``power`` bench
+   * - L1
+     - The slope ratio rests on matching between two cells that no layout relates, and the up and down paths'
+       wiring differed (xu 3.67 against xd 5.15 fF).
+     - Major
+     - Both pairs and their cascodes are drawn in intcore as common-centroid rows of interleaved halves with equal
+       orientation mixes and identical dummies; a and b straps run alike between rail shields; xu and xd are 0.47
+       and 0.34 fF. The 0.45 % comes from the mirror's branch, which does not swap.
+     - ``signoff/intcore.toml`` (DRC, LVS, headroom in both states); ratio bench, r per state from the extracted
+       core
+   * - L2
+     - The comparator's clock runs on the op side, moving both thresholds outward by 2 to 4 mV.
+     - Major
+     - Open: later work (the comparator's clock strap on its centre line).
+     - cmp offset mean (not yet a row)
+   * - L3
+     - The vhold strap ran 0.36 um beside the xd strap (0.691 fF).
+     - Minor
+     - vhold drawn on the far side of the steering row; extracted coupling to xd 0 fF.
+     - the redrawn intcore's extraction (design notes)
+   * - L4
+     - The up output row was not symmetric in itself (7 and 6, dummies tied differently).
+     - Minor
+     - Both halves of each pair have the same orientation mix (7 and 6 of 13, 9 and 9 of 18); every end dummy is
+       tied to its rail.
+     - the redrawn intcore (``matched()`` in layout/core.py)

@@ -2,7 +2,7 @@
 
 Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns the 1.3 to 1.5 V DC output of a four-wire bioimpedance front end into 1 to 2 MHz pulses on a 1.2 V output, for an in-line impedance sensor chip that sleeps between readings. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V; the pulse logic uses sg13g2 standard cells on dvdd = 1.2 V.
 
-It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm returned to a 1.1 V reference, mirrors copy that current as an up current (13/8 I_R) and a down current (18/11 I_R, 0.7 % steeper) into 5 pF, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on edges of the 50 MHz clock. After each turn both currents go to dumps for five clocks. The low threshold steps once a period over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages. These constants were chosen on a clocked-turn map (doc/turn-map.md). Only the comparator being approached is clocked. Power-down cuts the bias, parks both comparators in reset and holds the integrator at 0.5 V.
+It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm returned to a 1.1 V reference, two 1:1 pairs copy that current (13/8 I_R) as an up and a down current into 5 pF, their roles swapping once a period so that their mismatch cancels over two periods, with a small fixed branch that makes the down slope 0.4 % shallower than the up slope, away from the ratio that locks the turn phase. Two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on edges of the 50 MHz clock. After each turn both currents go to dumps for five clocks. The low threshold steps once a period over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages. These constants were chosen on a clocked-turn map (doc/turn-map.md). Only the comparator being approached is clocked. Power-down cuts the bias, parks both comparators in reset and holds the integrator at 0.5 V.
 
 ```
  vin ─(10k)─► vi ─vg─► mirror ─ngd─┐
@@ -47,13 +47,25 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.003 uA | fast | core extracted | met |
 | wake after dvdd comes up (project row, F8) | >= 1 period | 1 | tt, slow | core extracted | met |
 | model against transistors, up ramp at 1.4 V | <= 1 % | 0.069 % | tt | model calibrated on the core extracted | met |
-| monotonic 41-point count, worst of 16 phases | >= 1 count | 2 (slow 6, fast 4) | tt | model | met, by chance against about 4 counts rms of residue (B1) |
+| monotonic 41-point count, worst of 16 phases | >= 1 count | 8 (slow 9, fast 4; model bench, working tree of 3982781) | tt | model calibrated on the core extracted | met, against about 4 counts rms of residue (B1) |
 | code linearity (printed) | none | 5.84 % of span | tt | model | stretch |
-| calibrated constants at tt: I_d/I_u, window, C_eff (project rows, B5) | 1.004-1.010, 0.495-0.505 V, 4.98-5.18 pF | 1.0072, 0.5002 V, 5.076 pF | tt | model | met |
+| calibrated constants at tt: I_d/I_u (pair mean and each swap state), slope ratio, window, C_eff (project rows, B5) | 1.0017-1.0077, 0.9945-0.9975, 0.495-0.505 V, 4.98-5.18 pF | 1.0046, 0.9962, 0.5002 V, 5.076 pF (model bench at tt, working tree of 3982781, core extracted) | tt | model | met |
 | control bench, reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
 | control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.34 / 0.08 ns | | routed | met |
 | vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |
 | dither taps' lift after the control's 1024-clock sleep, vint held from 1.1 V (project row) | <= 0.3 mV | 0.040 mV | slow | schematic (ladder, cint, hold switch) | met |
+
+The count over mismatch (M1): the `mono_mc` bench takes each fixed-seed sample's own currents in both swap states and both thresholds in place from short block runs, and the rest from the corner's calibration (`model/params_CORNER.json`), then the map at 41 inputs and 8 release phases. Figures from `signoff sim signoff/masvif.toml mono_mc --corner C` on 3982781, drawn cells extracted:
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| monotonic count over mismatch, 30 samples (locked) | >= 1 count each | 1 (30 samples from 1 to 8) | tt | model on block runs, core extracted | met |
+| the same at slow (project row) | >= 1 count each | 6 (6 to 12) | slow | model on block runs, core extracted | met |
+| the same at fast (project row) | >= 1 count each | -2 at sample 19 (29 of 30 hold) | fast | model on block runs, core extracted | missed; pending after 1 of 3 attempts |
+| I_d/I_u sigma at 1.3 V: state 0, state 1, pair mean (printed) | none | 2.06 %, 2.07 %, 0.024 % | tt | core extracted | printed |
+| I_d/I_u sigma at 1.5 V: state 0, state 1, pair mean (printed) | none | 1.60 %, 1.61 %, 0.014 % | tt | core extracted | printed |
+
+Before the chop, 30 samples of the ratio bench gave 2.24 % sigma at 1.3 V and 1.74 % at 1.5 V on the single ratio (17083cb, core extracted; doc/design-notes.md).
 
 The clocked-turn map (`make model`, doc/turn-map.md, model figures calibrated on schematic block runs) gives, for the chosen constants, periods 3 to 66 of 40 to 46 and 26 to 30 clocks at tt over 16 release phases, a slow span of 0.563 MHz at the worst of 64 phases, and a smallest step of the 41-point 64-period count of 6, 10 and 4 counts at tt, slow and fast; every one of 30 mismatch samples keeps its periods inside 25 to 50.
 
@@ -117,6 +129,8 @@ Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed o
 | pd | 1 | 8 | 9 |
 | taps, and again under its fault | 2 | 7 | 8 |
 | model | 3 | 4 | 5 |
+| mono_mc (30 samples; DC of four steering states and three threshold runs a sample) | 90 | 27 of CPU (about 9 a corner, 17 CPU-seconds a sample; runs of 3982781) | 30 |
+| mono_mc under its fault (swap tied off, 30 samples at tt) | 30 | 9 of CPU (priced from the tt run) | 10 |
 | offset (30 samples) | 30 | 4 | 5 |
 | cmp thresholds | 1 | 3 | 3 |
 | flow | 1 | 3 | 4 |

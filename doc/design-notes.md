@@ -170,6 +170,16 @@ Power-down without `rshunt` was run from a development copy of `signoff/masvif.t
 - The levels add about 2 nA to the avdd current in power-down at fast. The pd bench starts awake, so its operating point is not the power-down one.
 - `rshunt` was removed from every configuration afterwards (see Simulator, second round).
 
+### The chopped core, redrawn
+
+The core was redrawn for the swapped pairs (commit 4e52b28, `intcore()` in `layout/core.py`): 97.8 x 43.2 um in place of 50.2 x 25.3 um, since each pair has twice the fingers of the old output. Each pair and each cascode pair is one row of interleaved halves, written out as a pattern (`A` a finger of half a with its source on the left, `a` with it on the right, `D` a dummy on its rail, `|` a break). `matched()` asserts one centroid and one orientation mix for both halves:
+
+- PMOS pair `D A a B b A | B b A a B b B b A a B | A a A a B b A a B b D`. Thirteen fingers a half cannot split evenly, so each half has 7 and 6, the same for both. Both end dummies have gate and diffusion on avdd.
+- NMOS pair: eighteen fingers a half, 9 and 9, with two vss dummies inside the row that bring both halves onto one centroid and identical dummies at both ends.
+- Every a strap and its b strap run equally long between rail shields. xu and xd are short Metal1 links in the middle of their swap-switch rows (`ngd | a | x | b | ngd`). vhold runs on the far side of the steering row from xd (L3).
+
+From the extraction of `signoff run signoff/intcore.toml` (SIGNOFF PASS: DRC no violation, LVS 25 devices and 16 ports, headroom 0.121 / 0.168 / 0.183 % at tt / slow / fast), the net totals are xu 0.47 against xd 0.34 fF (3.67 against 5.15 fF before). ya and yb read 36.35 and 36.36 fF, na and nb 48.38 and 48.35 fF, pa and pb 12.70 and 12.45 fF, and nac and nbc 16.39 and 15.61 fF. The coupling between vhold and xd is 0 fF. nac has 11 drain columns against nbc's 10, and pa's and nac's straps lie farther from their rows, so those two pairs differ by 2 and 5 %. The swap cancels a difference between a and b over two periods. The farthest N+ from a substrate tie is now 17.2 um (`make rules`; LU.b allows 20 um), against 10.05 um before.
+
 ## Simulator, second round
 
 - **Timestep too small at the first top turn.** With the chosen constants, the 1.3 V periods run stopped at 0.839 us, the first top turn after wake, with "timestep too small ... trouble with node clk" (and once at clk_g while the bench clock came through 1 kohm). The failure repeats exactly on the same deck. In one-off runs of that deck to 1 us: `cshunt=1e-15` passed, a 0.5 ns print step passed (11 % slower), and dropping `rshunt` passed too, on a netlist from before the power-down levels, whose operating point fell back to a transient one. First fix: 1 fF a node (`cshunt=1e-15`), the least wiring any net has, and the bench clock driver fed straight from the pulse source, since the driver itself is the clock's source impedance. The 1.5 V run then stopped at 1.639 us, at the same phase of the clock cycle (14.25 ns, nothing switching), again at clk. A sine source into the driver, which has no breakpoints, moved the stop to the pd pin at 0.164 us, so it is not the source's edges; itl4 = 100 failed at the same instant. Each of these passed one or both failing decks: the KLU solver (both), a 0.5 ns step (both, 11 % slower), gmin 1e-11, abstol 1e-13, no rshunt. Fix: KLU in every configuration, with 1 fF a node; KLU was also about 15 % faster. We take the failure to be an ill-conditioned matrix once the step is cut (C/h of the shunt caps against 1e-12 S), not a circuit event, but that is not proven.
@@ -232,6 +242,17 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **Two more ways to a cheaper microsecond, neither of which worked** (one-off decks, 1.5 us of the 1.5 V periods run at tt, `rusage all`). Where the time points fall: in a taps run, about 90 of the 114 accepted points a clock lie within 3 ns of a clock edge, and the load of the devices takes 92 % of the time. A 5 ns or 2 ns cap on the step in place of the print step's 1 ns: 9352 and 9415 accepted points against 9612, and no less CPU (404 and 410 s against 390 s, run side by side). A sine clock into the driver, which has no breakpoints: "timestep too small" at clk_b at 0.2 us. The whole-circuit microsecond stays at about 4.3 CPU-minutes at tt (390 s for 1.5 us).
 - **Cuts of simulated time.** The supply-sequence run already woke the macro and ran it at 1.5 V from a 10 kohm source, as the whole bench did from a DC start; one run now does both (`whole`: dvdd absent to 5.5 us, release at 6.5 us, stop 1.65 us after it, 8.15 us in all), and the seq rows read its figures. At slow it gives the same supply-sequence figures (8.90 against 8.87 mV off the hold tap) and vint 0.421 to 1.015 V against 0.424 to 1.018 V. The 1.3 V periods run stops at 10.0 us in place of 10.5 us (pulse 11 at 9.57 us at tt). The 1.5 V run was cut to 6.5 us on a wrong reading of pulse 11 (6.27 us, where the run folders of b11ed66 and 0a02b6a show 6.49 us); the CI run of 0a02b6a passed with 14 ns to spare, and the run is back at 6.8 us. the taps run turns every 2 clocks (24 bottom turns by 2.3 us, 0 errors at tt), the pd bench powers down at 1 us, after the first turns, and reads 1.5 us later as before (0.336 uA at fast, as before), and the power bench averages the two periods from the first pulse (364.9 uW at tt against 366.7 uW two periods later).
 - **Within the CPU budget, not within 30 minutes.** After those cuts the clean-clone CI run of 85ee7ce pinned to 2 cores took 91.9 minutes and 178.7 CPU-minutes, and the run of 0a02b6a on 8 cores 40.8 minutes and 167.8 CPU-minutes, all four configurations SIGNOFF PASS (README, CI budget). The 8-core run is set by the 1.3 V periods run, 37 minutes for 10 us on one thread, followed by the faults (the taps fault, 3 minutes). Nothing left shortens that run: the row needs periods 3 to 10 after a wake, ngspice cannot hand a state to a second process, signoff runs ngspice on one thread, and the three recorded ways to a cheaper microsecond (default reltol, a larger step cap, a sine clock) failed or gained nothing. The 30-minute aim stays open as out of reach (signoff/pending, ci_budget), with 40.8 minutes its best figure.
+
+## The chopped slope ratio
+
+- **Mismatch, not the finger count, set the slope ratio.** Before any change, the ratio bench (`benches/ratio.sp`: the V-to-I path, the mirror and the core, vint held at 0.75 V, operating points only) on the circuit of 17083cb, core extracted, gave over 30 fixed-seed samples at tt I_d/I_u = 1.00587 mean and 2.240 % sigma at 1.3 V (0.95598 to 1.05041), 1.00576 and 1.744 % at 1.5 V (0.96584 to 1.04028), against the 0.7 % that kept the turn phase moving (22 s elapsed, 2.5 CPU-minutes). Fix: 1:1 PMOS and NMOS pairs whose roles swap once a period (doc/turn-map.md). After it, the same bench on the drawn chopped core (30 samples at tt, layout of 4e52b28 with the mirror as then in the tree, without a fixed branch): one state 1.763 % sigma at 1.3 V and 1.380 % at 1.5 V, the two-period mean 0.0143 % and 0.0083 %. With the fixed branch the mono_mc bench gives 2.06 % a state and 0.024 % for the pair at 1.3 V, 1.60 % and 0.014 % at 1.5 V (mono_mc at tt, 3982781, core extracted; its DC deck takes the ladder and all four steering states from one operating point a state).
+- **NMOS swap switches on the PMOS side failed at slow.** The first cut swapped the PMOS cascodes' drains with NMOS switches: at slow and 1.5 V the ratio read 1.035, because xu at 1.77 V left an NMOS switch too little gate drive and pushed the cascode into triode. Fix: PMOS switches on the PMOS side, NMOS switches on the NMOS side.
+- **The fixed branch was sized three times.** A 2u/22u finger on the mirror input, then 2u/20u (ratio 1.0064 to 1.0072 over the corners, 1/130 on paper), then removed when the schematic's C_dn/C_up (1.005) seemed to give slopes of 0.995 by itself. The drawn core's node is more asymmetric: C_dn/C_up = 1.0085 at every corner (model bench, core extracted), so equal currents gave slopes of 0.9917, where the map fails one draw in four. Fix: 2u/30u, ratio 1.0042 to 1.0049, slopes 0.9962 to 0.9965 at the three corners (model bench, the runs that wrote `model/params_*.json`).
+- **The designed 0.7 % sat next to the lock.** The map sees the slopes' ratio, not the currents': with the drawn core's node the 1.007 current ratio is a 1.003 slope ratio, 0.2 % from the lock at 0.999 to 1.001 and in a band where 13 % of chopped draws fail at tt. `python3 -m model.chop_study` maps the bands; the chosen 0.996 fails 3, 1 and 7 draws of 200 at tt, slow and fast.
+- **The model's thresholds in place were clipped.** The lo threshold read 5.2 mV on the schematic with the 8 mV lead: the comparator decided at the first clock after release, because the clocked comparator lifts the tap and a sample's offset (4.4 mV sigma) reaches past 8 mV. Fix: a 20 mV lead, a run that stops at its first decision (`stop when`), and an error when the decision comes within two clocks of the start. The schematic then reads 2.4 mV. mono_mc ramps four times faster, 2 mV a clock, which brackets a threshold to 2 mV.
+- **ngspice forgot a vector across analyses.** `alter Vup dc = $&va` after a later `dc` found no `va`: a `let` vector lives in the plot that was current when it was made. Fix: the deck takes `va` again in the new plot.
+- **The model bench did not list the swap's shifter.** Its decks wire Xlsc from masvif.spice, and with `lsup` missing from the bench's `cell` list the noise deck stopped ("unknown subckt"). Fix: `lsup` in the list.
+- **A DC sweep a state costs an operating point each.** mono_mc's DC deck spends 90 % of its 8 s in four gmin-stepped operating points (5253 iterations for 20 points; `rusage all`, core extracted). One sweep over all four states through behavioural sources, and more Newton iterations (itl1 = 1000), still stepped gmin at every state change and took 9.8 and 10.4 s. Not fixed: the bench costs about 9 CPU-minutes a corner for 30 samples.
 
 ## Steering at the turns
 

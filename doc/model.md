@@ -6,10 +6,10 @@ The model is the clocked-turn map of `model/turnmap.py` (doc/turn-map.md), with 
 
 | deck | blocks | run | parameters |
 |---|---|---|---|
-| dc | lsup_fs, bias, vi, mirror, intcore, ladder | DC sweep of vin 1.3 to 1.5 V in 5 mV steps, vint held at 0.75 V, up then down | I_u and I_d at the 41 model inputs; vh, vhold and the 16 taps at 1.4 V |
+| dc | lsup_fs, bias, vi, mirror, intcore, ladder, the swap's shifter | DC sweep of vin 1.3 to 1.5 V in 5 mV steps, vint held at 0.75 V, up then down in swap state 0, down then up in state 1 | I_u and I_d at the 41 model inputs in each swap state; vh, vhold and the 16 taps at 1.4 V |
 | ramp | as dc, with cint, the vint wire and both comparators | vin 1.5 V; vint held by a bench switch at 0.55 or 0.95 V, then let ramp; only the approached comparator is clocked | C_eff of the up and the down ramp: held current over the slope from 0.6 to 0.9 V |
 | loop | as ramp, with rslatch | vin 1.4 V; the latch is released from power-down on its own pd_h and vint from the bench switch; one up ramp, a top turn, a down ramp and a bottom turn | the agreement ramp; t_L and the restart delay of each turn |
-| vth | ladder, both comparators, cint, the vint wire | vint driven by a bench current at 0.5 mV a clock through vh, t0 and t15; only the approached comparator is clocked | threshold shift against its own tap (offset plus kick) |
+| vth | ladder, both comparators, cint, the vint wire | vint driven by a bench current at 0.5 mV a clock from 20 mV before vh, t0 and t15, each run stopped at its first decision; only the approached comparator is clocked | threshold shift against its own tap (offset plus kick) |
 | noise | lsup_fs, bias, vi, mirror, intcore; one comparator; one rppd resistor | `.noise` with the Sparse solver (`.option sparse` in the deck, since KLU gives no output) | current noise of both outputs, the comparator's input noise, the resistor's noise against 4kTR |
 
 Waveforms are read at a fixed clock phase: vint is sampled at the falling edges of the comparator clocks, when a comparator starts to evaluate and its kick has not yet reached vint, and the samples are interpolated (F5). A turn's latency t_L is the time that the ramp, fitted before the deciding edge, takes to reach the level vint holds during the dead time. The restart delay runs from the deciding edge to where the next ramp's line leaves that level. The map takes the mean of the top and bottom turns for both, with D the whole clocks of the restart delay and t_g the rest. The down ramp keeps its own capacitance: the map's C_eff is the up ramp's and I_d is scaled by C_up/C_dn.
@@ -42,17 +42,19 @@ From `signoff sim signoff/masvif.toml model --corner C` (drawn cells extracted).
 
 ## Constants against design
 
-Three project rows at tt hold the calibrated constants to their design values, so a slip that calibration would absorb still fails (B5).
+Project rows at tt hold the calibrated constants to their design values, so a slip that calibration would absorb still fails (B5). Figures from the model bench at tt on the working tree of 3982781, core extracted.
 
 | row | figure | design | limits | tt |
 |---|---|---|---|---|
-| model_ratio | I_d/I_u at 1.4 V | 18/11 over 13/8 = 1.0070 | 1.004 to 1.010 | 1.0072 |
+| model_ratio | I_d/I_u at 1.4 V, mean of the two swap states | 1:1 pairs plus the mirror's fixed branch, 1.0047 on the ratio bench | 1.0017 to 1.0077 | 1.0046 |
+| model_ratio_0, model_ratio_1 | the same in each swap state | 1.0047 | 1.0017 to 1.0077 | 1.0046, 1.0046 |
+| model_slope | (I_d/I_u)(C_up/C_dn) | 0.996 | 0.9945 to 0.9975 | 0.9962 |
 | model_window | vh minus the mean tap | 0.5 V | 0.495 to 0.505 V | 0.5002 V |
 | model_ceff | C_eff of the up ramp | 5.08 pF: cint's 5.0 pF plus 80 fF of node | 4.98 to 5.18 pF | 5.076 pF |
 
-The ratio's band keeps the slopes at least 0.4 % away from the equal ratio, where the turn phase locks whatever the dither. The window's band is 1 % of every period. The C_eff band holds cint's edge terms (0.4 %), the plan's 60 to 100 fF of node (0.4 %) and the drawn cells' wiring.
+The model reads each swap state's currents (state 0 for the wake's up ramp, then alternating once a period, as the pulse generator's toggle does) and the down ramp's own capacitance, so what the map sees is the slopes' ratio. The slope band keeps the slopes clear of the lock at 0.999 to 1.001 and inside the band where the map with the pairs' mismatch keeps the steps (doc/turn-map.md). The window's band is 1 % of every period. The C_eff band holds cint's edge terms (0.4 %), the plan's 60 to 100 fF of node (0.4 %) and the drawn cells' wiring.
 
-The planted fault `tests/faults/mirror_input_fingers.patch` writes the mirror's input with twelve fingers where eleven are meant, so I_d = 18/12 I_R and r = 0.923. It is aimed at model_ratio. In signoff's fault check (`signoff run` of a development copy of the configuration holding this fault alone, `--only faults`) the faulty copy gave ratio_du = 0.9232 and failed model_ratio at tt. The same run moved min_step_counts to -2 and residue_rms_counts to 10.7, and left ramp_err_pct at 0.071 %, as the review expected (B5). The clean side of that check, which reruns every row at every corner, was stopped before it finished.
+The planted fault `tests/faults/mirror_branch_length.patch` writes the mirror's fixed branch 3u long where 30u is meant, which adds about 4 % to the down current in both states. It is aimed at model_ratio, and CI's fault check runs it.
 
 ## Jitter estimate
 

@@ -134,6 +134,56 @@ Every period is a whole number of clocks. The count equals the smooth ramp terms
 
 Monotonicity with margin is therefore out of reach on this map with these knobs. We recorded 17 attempts above, among them four different ideas: a periodic dither, a wide pseudo-random dither at r = 1.27, slopes near equal without dither, and slopes near equal with a small pseudo-random dither. A larger margin needs a longer ramp at 1.5 V, which the window of 25 to 50 clocks and the slow span forbid, or fewer independent waits, which the counting over 64 periods fixes.
 
+## The count over mismatch: the chopped slope ratio
+
+Unchopped, the slope ratio rested on four devices (the up and down outputs and their mirror inputs). 30 fixed-seed samples of the ratio bench on the core as first drawn (commit 17083cb, intcore extracted) gave I_d/I_u = 1.0059 mean and 2.24 % sigma at 1.3 V, 1.74 % at 1.5 V (0.956 to 1.050), against a designed 0.7 %. The design now takes both currents from 1:1 pairs (PMOS a and b, NMOS a and b in intcore) whose roles swap once a period, in the dead time after the bottom turn: in state 0 PMOS a feeds the up output and PMOS b the NMOS mirror, whose diode is NMOS a and output NMOS b; state 1 is the other way. Each half's error then enters the ratio with opposite signs in the two states, and their product is fixed.
+
+What the map sees is the slopes' ratio s = (I_d/I_u)(C_up/C_dn), and the down ramp's node is the larger one: the drawn core gives C_dn/C_up = 1.0085 at every corner (model bench, extracted core, the runs that wrote `model/params_*.json`). Equal currents give s = 0.9917.
+
+`python3 -m model.chop_study` runs the map (8 release phases, 41 inputs, each corner's calibration from the extracted core) over 200 draws of the four halves' errors. It uses 0.59 % sigma a half, which gives the 1.67 % a state that the schematic's 30 samples gave. A draw fails when a step of the count is below 1. Draws that fail, of 200, by the mean slope ratio (swap every period, seed 11):
+
+| s | tt | slow | fast |
+|---|---|---|---|
+| 0.990 | 63 | 20 | 109 |
+| 0.992 | 22 | 3 | 52 |
+| 0.993 | 8 | 2 | 53 |
+| 0.994 | 5 | 0 | 13 |
+| 0.995 | 0 | 1 | 8 |
+| **0.996** | **3** | **1** | **7** |
+| 0.997 | 1 | 2 | 6 |
+| 0.998 | 1 | 0 | 13 |
+| 0.999 | 200 | 170 | 200 |
+| 1.000 | 200 | 200 | 200 |
+| 1.001 | 200 | 191 | 200 |
+| 1.002 | 24 | 6 | 40 |
+| 1.003 | 26 | 1 | 31 |
+| 1.004 | 7 | 2 | 8 |
+| 1.005 | 2 | 0 | 10 |
+| 1.006 | 4 | 1 | 9 |
+| 1.007 | 12 | 5 | 25 |
+| 1.008 | 10 | 3 | 57 |
+| 1.010 | 40 | 18 | 97 |
+
+- The slopes lock from 0.999 to 1.001, and the chop cannot help there, since the two states' mean stays in the lock.
+- Two bands work, 0.995 to 0.998 and 1.004 to 1.006. The lower one is wider, and it has the fewer failures at fast.
+- The current ratio of 1.007 that the unchopped design chose gives s = 1.0028 on the drawn core, in a band where 13 % of the draws fail at tt.
+
+Every candidate, with its result on the map (200 draws a corner unless said):
+
+| candidate | tt | slow | fast | verdict |
+|---|---|---|---|---|
+| unchopped at s = 0.996 and 1.005 (`--schedule none`) | 33, 37 | 28, 34 | 49, 51 | fails: the spread alone |
+| chop every second period (`--schedule two`) at s = 0.996 and 1.005 | 5, 9 | 6, 1 | 27, 52 | worse than every period |
+| chop every period, s = 1.0028 (1.007 of current, no change of node) | 26 (at 1.003) | 1 | 31 | fails at tt |
+| chop every period, s = 1.005 (a 1.35 % branch) | 2 | 0 | 10 | works; a narrower band |
+| chop every period, s = 0.9917 (1:1 pairs, no branch) | 22 to 58 | 3 to 53 | 52 to 92 | fails: the node's asymmetry alone is too much |
+| **chop every period, s = 0.996 (a 0.45 % branch)** | **3** | **1** | **7** | **chosen** |
+| the chosen design with half the spread (0.42 % a half, twice the pairs' area) | 0 | 0 | 3 | better at fast; costs vg's load (F7) |
+
+On the map, the chosen design at fast loses about 3.5 % of parts to a flat step, so 30 samples at fast expect about one. The nominal step at fast is 4 counts (model bench, extracted core). C1 foresaw this: the fast corner's margin comes only from a longer ramp or a longer conversion.
+
+The fixed branch is one 2u finger of the pairs' unit, 30u long, which adds I/195 on paper to the mirror input whichever way the pairs stand. The ratio bench reads 1.0047 at tt, and the model bench reads 1.0042 to 1.0049 at the three corners, which gives s = 0.9962, 0.9962 and 0.9965 at tt, slow and fast. Its own mismatch is a small part of the ratio: over 30 samples the two-period mean varied by 0.014 % at 1.3 V (ratio bench, extracted core).
+
 ## Window arithmetic and the vi offset
 
 At tt every period of the chosen design stays inside 25 to 50 clocks for a vi input-referred offset from -27.5 to +34.5 mV, with the comparators and mirrors ideal. A 3-sigma design asks for a vi offset sigma of at most 9 mV. The 5 mV target leaves 5.5 sigma, and the 13 mV of the landed vi leaves 2.1 sigma on the long side (1.3 V), about 2 % of parts outside the window. The 30-sample runs, with comparator and mirror errors included, kept every sample inside at both 5 and 13 mV.
