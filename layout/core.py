@@ -660,29 +660,6 @@ def intcore():
     jumper(cell, -x_p_jumper, y_ya_cas, y_ya_out)
     jumper(cell, x_p_jumper, y_yb_cas, y_yb_out)
 
-    # DRAIN STRAPS, a and b alike
-    for y in (y_na_out, y_nb_out):
-        strap([n_pair], ("na", "nb"), y)
-    for y in (y_na_cas, y_nb_cas):
-        strap([n_cas], ("na", "nb"), y, (-x_n_jumper, x_n_jumper))
-    for y in (y_nac, y_nbc):
-        strap([n_cas, n_swap], ("nac", "nbc"), y)
-    for y in (y_pa, y_pb):
-        strap([p_cas, p_swap], ("pa", "pb"), y)
-    for y in (y_ya_cas, y_yb_cas):
-        strap([p_cas], ("ya", "yb"), y, (-x_p_jumper, x_p_jumper))
-    for y in (y_ya_out, y_yb_out):
-        strap([p_pair], ("ya", "yb"), y)
-
-    # SHIELDS, a rail strap beside each group of a and b straps as long as they are, so that every a or
-    # b strap has a rail on one side and its partner on the other; the dump spines tie them to the rails
-    for y_shields, y_straps, x_rail in ((y_n_shields, (y_na_out, y_na_out, y_nb_cas, y_nac, y_nac), x_vss),
-                                        (y_p_shields, (y_pa, y_pa, y_ya_cas, y_ya_out, y_ya_out), x_avdd)):
-        for y, y_beside in zip(y_shields, y_straps):
-            (x0, x1), = [(x0, x1) for x0, x1, y1 in drawn_straps if y1 == y_beside]
-            rect(cell, METAL2, x0, y - METAL_WIDTH / 2, x1, y + METAL_WIDTH / 2)
-            via2(cell, x_rail, y)
-
     # POWER-DOWN LEVELS, 0.5u/0.5u beside the cascodes, left of the jumpers: a | gate | rail | gate | b
     # The rail column continues a rail column of the pair's row; both gates meet on Metal2 and rise on
     # Metal3 to the channel's pd_h or pdb_h strap.
@@ -712,6 +689,56 @@ def intcore():
         via2(cell, x_rail, y_gate_strap)
         if rail == "avdd":
             hline(cell, METAL2, x_edge, x_rail, y_pdb_h)
+            x_pdb_spine, y_pdb_head, x_level_end = x_rail, y_head, x_rail + level_half
+
+    # The PMOS cascodes' drains: pa | pdb_h | vss | pdb_h | pb, midway between the ya, yb level and the
+    # cascode row, its gates up to that level's gate strap. Both stubs run down to the lower strap, pa's,
+    # with a pad at each strap and a via at their own, so pa and pb see the same metal; the pa and pb
+    # straps reach both columns. The vss column falls on Metal3 to the NMOS side's highest vss shield.
+    x_pd = snap((x_level_end - p_cascode_width / 2) / 2)
+    y_pd = y_pdb_head - HEAD - level
+    y_pd_stack = y_p_shields[1] + 0.55                  # a strap pitch above the avdd shield over pb
+    p_down = mos(cell, x_pd - level_half, y_pd, level, level, ["pa", "vss", "pb"], ["pdb_h"] * 2)
+    for x in p_down["gates"]:
+        gate_head(cell, x, y_pd + level, level, +1)
+        via1(cell, x, y_pdb_head)
+    hline(cell, METAL2, x_pdb_spine, max(p_down["gates"]), y_pdb_head)
+    for x, net in p_down["columns"]:
+        if net == "vss":
+            rect(cell, METAL1, x - STRIPE / 2, y_pd_stack, x + STRIPE / 2, y_pd)
+            stack(cell, x, y_pd_stack)
+        else:
+            rect(cell, METAL1, x - STRIPE / 2, y_pa, x + STRIPE / 2, y_pd)
+            for y in (y_pa, y_pb):
+                box(cell, METAL1, x, y, PAD)
+            via1(cell, x, {"pa": y_pa, "pb": y_pb}[net])
+    x_nac_end = min(x for device in (n_cas, n_swap) for x, net in device["columns"] if net in ("nac", "nbc"))
+    assert x_pd > x_nac_end, "the vss spine must land on the shield beside nac"
+    vline(cell, METAL3, x_pd, y_n_shields[-1], y_pd_stack)
+    via2(cell, x_pd, y_n_shields[-1])
+
+    # DRAIN STRAPS, a and b alike
+    for y in (y_na_out, y_nb_out):
+        strap([n_pair], ("na", "nb"), y)
+    for y in (y_na_cas, y_nb_cas):
+        strap([n_cas], ("na", "nb"), y, (-x_n_jumper, x_n_jumper))
+    for y in (y_nac, y_nbc):
+        strap([n_cas, n_swap], ("nac", "nbc"), y)
+    for y in (y_pa, y_pb):
+        strap([p_cas, p_swap, p_down], ("pa", "pb"), y)
+    for y in (y_ya_cas, y_yb_cas):
+        strap([p_cas], ("ya", "yb"), y, (-x_p_jumper, x_p_jumper))
+    for y in (y_ya_out, y_yb_out):
+        strap([p_pair], ("ya", "yb"), y)
+
+    # SHIELDS, a rail strap beside each group of a and b straps as long as they are, so that every a or
+    # b strap has a rail on one side and its partner on the other; the dump spines tie them to the rails
+    for y_shields, y_straps, x_rail in ((y_n_shields, (y_na_out, y_na_out, y_nb_cas, y_nac, y_nac), x_vss),
+                                        (y_p_shields, (y_pa, y_pa, y_ya_cas, y_ya_out, y_ya_out), x_avdd)):
+        for y, y_beside in zip(y_shields, y_straps):
+            (x0, x1), = [(x0, x1) for x0, x1, y1 in drawn_straps if y1 == y_beside]
+            rect(cell, METAL2, x0, y - METAL_WIDTH / 2, x1, y + METAL_WIDTH / 2)
+            via2(cell, x_rail, y)
 
     # NGD AND SWAP GATES, Metal3 spines at the left edge joining both sides
     # ngd rises from the NMOS pair's gate bar past the NMOS swap switches to the PMOS ones.

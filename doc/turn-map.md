@@ -182,7 +182,7 @@ Every candidate, with its result on the map (200 draws a corner unless said):
 
 On the map, the chosen design at fast loses about 3.5 % of parts to a flat step, so 30 samples at fast expect about one. The nominal step at fast is 4 counts (model bench, extracted core). C1 foresaw this: the fast corner's margin comes only from a longer ramp or a longer conversion.
 
-The fixed branch is one 2u finger of the pairs' unit, 30u long, which adds I/195 on paper to the mirror input whichever way the pairs stand. The ratio bench reads 1.0047 at tt, and the model bench reads 1.0042 to 1.0049 at the three corners, which gives s = 0.9962, 0.9962 and 0.9965 at tt, slow and fast. Its own mismatch is a small part of the ratio: over 30 samples the two-period mean varied by 0.014 % at 1.3 V (ratio bench, extracted core).
+The fixed branch is one 2u finger of the pairs' unit, 30u long, which adds I/195 on paper to the mirror input whichever way the pairs stand. The ratio bench reads 1.0047 at tt, and the model bench reads 1.0042 to 1.0049 at the three corners, which gives s = 0.9962, 0.9962 and 0.9965 at tt, slow and fast. Its own mismatch is a small part of the ratio: over 30 samples the two-period mean has 0.024 % sigma at 1.3 V and 0.014 % at 1.5 V (ratio bench at 1598f5e, core extracted).
 
 ## Window arithmetic and the vi offset
 
