@@ -53,6 +53,24 @@ def crossings(time, value, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def ramp_crossings(time, value, level, band):
+    """Rising crossings of level by a ramp, each counted once: after a counted crossing, the next
+    counts only once value has fallen below level - band. A comparator's kick that pulls the ramp
+    back across the level for a moment is thereby not a new crossing."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    result, armed = [], bool(value[0] < level - band) if len(value) else False
+    candidates = crossings(time, value, level, rising=True)
+    lows = time[value < level - band]
+    for at in candidates:
+        if not armed and np.any((lows < at) & (lows > (result[-1] if result else -np.inf))):
+            armed = True
+        if armed:
+            result.append(at)
+            armed = False
+    return np.array(result)
+
+
 def whole_clocks(edges, clock_period, tolerance=0.25):
     """Intervals between successive edges in whole clocks; each must lie near a whole number."""
     intervals = np.diff(np.asarray(edges, float)) / clock_period

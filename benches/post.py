@@ -119,7 +119,9 @@ def span(folder):
     frequency = {}
     for name in ("13", "15"):
         time, (vint,) = measure.read_table(folder / f"span{name}.dat", 1)
-        rising = measure.crossings(time, vint, 0.75, rising=True)
+        # the approached comparator's kick pulls vint back by about 3 mV at each clock edge; a
+        # crossing counts again only after vint has fallen 20 mV below the level
+        rising = measure.ramp_crossings(time, vint, 0.75, 0.02)
         if len(rising) < 2:
             raise measure.MeasureError(f"span{name}.dat: {len(rising)} rising crossings of 0.75 V, two needed")
         frequency[name] = 1e-6 / (rising[1] - rising[0])

@@ -133,3 +133,21 @@ def test_bad_tables_fail(name, message):
 def test_missing_table_fails():
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_table(CASES / "absent.dat", 1)
+
+
+def test_ramp_crossings_ignore_a_kick_back_across_the_level():
+    # a triangle from 0.5 V, with a 3 mV dip just after it first passes 0.75 V
+    time = np.arange(0, 4e-6, 1e-9)
+    vint = 0.5 + 0.5 * np.abs(((time / 2e-6) + 0.5) % 1 * 2 - 1)
+    vint = np.where((time > 1.0e-6) & (time < 1.0e-6 + 2e-9) & (vint > 0.75), vint - 0.003, vint)
+    plain = measure.crossings(time, vint, 0.75, rising=True)
+    counted = measure.ramp_crossings(time, vint, 0.75, 0.02)
+    assert len(plain) >= len(counted)
+    assert np.all(np.diff(counted) > 1.5e-6)
+
+
+def test_ramp_crossings_count_each_period_once():
+    time = np.arange(0, 3e-6, 1e-9)
+    vint = 0.75 + 0.25 * np.sin(2 * np.pi * time / 1e-6 - np.pi / 2)
+    counted = measure.ramp_crossings(time, vint, 0.75, 0.02)
+    assert np.allclose(np.diff(counted), 1e-6, rtol=1e-3)
