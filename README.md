@@ -47,9 +47,9 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.003 uA | fast | core extracted | met |
 | wake after dvdd comes up (project row, F8) | >= 1 period | 1 | tt, slow | core extracted | met |
 | model against transistors, up ramp at 1.4 V | <= 1 % | 0.069 % | tt | model calibrated on the core extracted | met |
-| monotonic 41-point count, worst of 16 phases | >= 1 count | 8 (slow 9, fast 4; model bench, working tree of 3982781) | tt | model calibrated on the core extracted | met, against about 4 counts rms of residue (B1) |
+| monotonic 41-point count, worst of 16 phases | >= 1 count | 6 (slow 10, fast 5; model bench on 8327b7c) | tt | model calibrated on the core extracted | met, against about 4 counts rms of residue (B1) |
 | code linearity (printed) | none | 5.84 % of span | tt | model | stretch |
-| calibrated constants at tt: I_d/I_u (pair mean and each swap state), slope ratio, window, C_eff (project rows, B5) | 1.0017-1.0077, 0.9945-0.9975, 0.495-0.505 V, 4.98-5.18 pF | 1.0046, 0.9962, 0.5002 V, 5.076 pF (model bench at tt, working tree of 3982781, core extracted) | tt | model | met |
+| calibrated constants at tt: I_d/I_u (pair mean and each swap state), slope ratio, window, C_eff (project rows, B5) | 1.0017-1.0077, 0.9945-0.9975, 0.495-0.505 V, 4.98-5.18 pF | 1.0046, 0.9969, 0.5002 V, 5.078 pF (model bench at tt on 8327b7c, core extracted) | tt | model | met |
 | control bench, reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
 | control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.34 / 0.08 ns | | routed | met |
 | vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |

@@ -42,15 +42,15 @@ From `signoff sim signoff/masvif.toml model --corner C` (drawn cells extracted).
 
 ## Constants against design
 
-Project rows at tt hold the calibrated constants to their design values, so a slip that calibration would absorb still fails (B5). Figures from the model bench at tt on the working tree of 3982781, core extracted.
+Project rows at tt hold the calibrated constants to their design values, so a slip that calibration would absorb still fails (B5). Figures from the model bench at tt on 8327b7c, core extracted.
 
 | row | figure | design | limits | tt |
 |---|---|---|---|---|
 | model_ratio | I_d/I_u at 1.4 V, mean of the two swap states | 1:1 pairs plus the mirror's fixed branch, 1.0047 on the ratio bench | 1.0017 to 1.0077 | 1.0046 |
 | model_ratio_0, model_ratio_1 | the same in each swap state | 1.0047 | 1.0017 to 1.0077 | 1.0046, 1.0046 |
-| model_slope | (I_d/I_u)(C_up/C_dn) | 0.996 | 0.9945 to 0.9975 | 0.9962 |
+| model_slope | (I_d/I_u)(C_up/C_dn) | 0.996 | 0.9945 to 0.9975 | 0.9969 |
 | model_window | vh minus the mean tap | 0.5 V | 0.495 to 0.505 V | 0.5002 V |
-| model_ceff | C_eff of the up ramp | 5.08 pF: cint's 5.0 pF plus 80 fF of node | 4.98 to 5.18 pF | 5.076 pF |
+| model_ceff | C_eff of the up ramp | 5.08 pF: cint's 5.0 pF plus 80 fF of node | 4.98 to 5.18 pF | 5.078 pF |
 
 The model reads each swap state's currents (state 0 for the wake's up ramp, then alternating once a period, as the pulse generator's toggle does) and the down ramp's own capacitance, so what the map sees is the slopes' ratio. The slope band keeps the slopes clear of the lock at 0.999 to 1.001 and inside the band where the map with the pairs' mismatch keeps the steps (doc/turn-map.md). The window's band is 1 % of every period. The C_eff band holds cint's edge terms (0.4 %), the plan's 60 to 100 fF of node (0.4 %) and the drawn cells' wiring.
 

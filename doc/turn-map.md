@@ -182,7 +182,7 @@ Every candidate, with its result on the map (200 draws a corner unless said):
 
 On the map, the chosen design at fast loses about 3.5 % of parts to a flat step, so 30 samples at fast expect about one. The nominal step at fast is 4 counts (model bench, extracted core). C1 foresaw this: the fast corner's margin comes only from a longer ramp or a longer conversion.
 
-The fixed branch is one 2u finger of the pairs' unit, 30u long, which adds I/195 on paper to the mirror input whichever way the pairs stand. The ratio bench reads 1.0047 at tt, and the model bench reads 1.0042 to 1.0049 at the three corners, which gives s = 0.9962, 0.9962 and 0.9965 at tt, slow and fast. Its own mismatch is a small part of the ratio: over 30 samples the two-period mean has 0.024 % sigma at 1.3 V and 0.014 % at 1.5 V (ratio bench at 1598f5e, core extracted).
+The fixed branch is one 2u finger of the pairs' unit, 30u long, which adds I/195 on paper to the mirror input whichever way the pairs stand. The ratio bench reads 1.0047 at tt, and the model bench reads 1.0042 to 1.0049 at the three corners, which gave s = 0.9962, 0.9962 and 0.9965 at tt, slow and fast (the working tree of 3982781). Since the pull-downs on pa and pb (8327b7c), C_dn/C_up is 1.0078 at tt and s = 0.9969, 0.9968 and 0.9964 (the runs that wrote `model/params_*.json`), inside the same band. mono_mc's figures above are from 3982781. Its own mismatch is a small part of the ratio: over 30 samples the two-period mean has 0.024 % sigma at 1.3 V and 0.014 % at 1.5 V (ratio bench at 1598f5e, core extracted).
 
 ## Window arithmetic and the vi offset
 
