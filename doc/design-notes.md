@@ -247,7 +247,7 @@ The bench was checked against two slips, each run once on the schematic at tt in
 
 - **Mismatch, not the finger count, set the slope ratio.** Before any change, the ratio bench (`benches/ratio.sp`: the V-to-I path, the mirror and the core, vint held at 0.75 V, operating points only) on the circuit of 17083cb, core extracted, gave over 30 fixed-seed samples at tt I_d/I_u = 1.00587 mean and 2.240 % sigma at 1.3 V (0.95598 to 1.05041), 1.00576 and 1.744 % at 1.5 V (0.96584 to 1.04028), against the 0.7 % that kept the turn phase moving (22 s elapsed, 2.5 CPU-minutes). Fix: 1:1 PMOS and NMOS pairs whose roles swap once a period (doc/turn-map.md). After it, the same bench on the drawn chopped core (30 samples at tt, layout of 4e52b28 with the mirror as then in the tree, without a fixed branch): one state 1.763 % sigma at 1.3 V and 1.380 % at 1.5 V, the two-period mean 0.0143 % and 0.0083 %. With the fixed branch, the same bench at 1598f5e (the core's GDS as drawn at 4e52b28; 57 s elapsed, 6.2 CPU-minutes) gives at 1.3 V 1.00642 and 1.00325 mean and 2.02 % and 2.04 % sigma in the two states, and 1.00484 mean and 0.024 % sigma for the pair (1.00465 to 1.00592). At 1.5 V it gives 1.58 % and 1.59 % a state, and 1.00466 and 0.014 % for the pair. mono_mc at tt (3982781) reads the same: 2.06 % a state and 0.024 % for the pair at 1.3 V. The spread a state differs from the run without the branch (1.76 %) by about the 13 % that 30 samples leave on a sigma.
 - **NMOS swap switches on the PMOS side failed at slow.** The first cut swapped the PMOS cascodes' drains with NMOS switches: at slow and 1.5 V the ratio read 1.035, because xu at 1.77 V left an NMOS switch too little gate drive and pushed the cascode into triode. Fix: PMOS switches on the PMOS side, NMOS switches on the NMOS side.
-- **The fixed branch was sized three times.** A 2u/22u finger on the mirror input, then 2u/20u (ratio 1.0064 to 1.0072 over the corners, 1/130 on paper), then removed when the schematic's C_dn/C_up (1.005) seemed to give slopes of 0.995 by itself. The drawn core's node is more asymmetric: C_dn/C_up = 1.0085 at every corner (model bench, core extracted), so equal currents gave slopes of 0.9917, where the map fails one draw in four. Fix: 2u/30u, ratio 1.0042 to 1.0049, slopes 0.9962 to 0.9965 at the three corners (model bench, the runs that wrote `model/params_*.json`).
+- **The fixed branch was sized three times.** A 2u/22u finger on the mirror input, then 2u/20u (ratio 1.0064 to 1.0072 over the corners, 1/130 on paper), then removed when the schematic's C_dn/C_up (1.005) seemed to give slopes of 0.995 by itself. The drawn core's node is more asymmetric: C_dn/C_up = 1.0085 at every corner (model bench, core extracted), so equal currents gave slopes of 0.9917, where the map fails one draw in four. Fix: 2u/30u, ratio 1.0042 to 1.0049, slopes 0.9962 to 0.9965 at the three corners (model bench on the working tree of 3982781), and 0.9964 to 0.9969 since the pull-downs on pa and pb (8327b7c).
 - **The designed 0.7 % sat next to the lock.** The map sees the slopes' ratio, not the currents': with the drawn core's node the 1.007 current ratio is a 1.003 slope ratio, 0.2 % from the lock at 0.999 to 1.001 and in a band where 13 % of chopped draws fail at tt. `python3 -m model.chop_study` maps the bands; the chosen 0.996 fails 3, 1 and 7 draws of 200 at tt, slow and fast.
 - **The model's thresholds in place were clipped.** The lo threshold read 5.2 mV on the schematic with the 8 mV lead: the comparator decided at the first clock after release, because the clocked comparator lifts the tap and a sample's offset (4.4 mV sigma) reaches past 8 mV. Fix: a 20 mV lead, a run that stops at its first decision (`stop when`), and an error when the decision comes within two clocks of the start. The schematic then reads 2.4 mV. mono_mc ramps four times faster, 2 mV a clock, which brackets a threshold to 2 mV.
 - **ngspice forgot a vector across analyses.** `alter Vup dc = $&va` after a later `dc` found no `va`: a `let` vector lives in the plot that was current when it was made. Fix: the deck takes `va` again in the new plot.

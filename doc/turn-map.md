@@ -138,9 +138,9 @@ Monotonicity with margin is therefore out of reach on this map with these knobs.
 
 Unchopped, the slope ratio rested on four devices (the up and down outputs and their mirror inputs). 30 fixed-seed samples of the ratio bench on the core as first drawn (commit 17083cb, intcore extracted) gave I_d/I_u = 1.0059 mean and 2.24 % sigma at 1.3 V, 1.74 % at 1.5 V (0.956 to 1.050), against a designed 0.7 %. The design now takes both currents from 1:1 pairs (PMOS a and b, NMOS a and b in intcore) whose roles swap once a period, in the dead time after the bottom turn: in state 0 PMOS a feeds the up output and PMOS b the NMOS mirror, whose diode is NMOS a and output NMOS b; state 1 is the other way. Each half's error then enters the ratio with opposite signs in the two states, and their product is fixed.
 
-What the map sees is the slopes' ratio s = (I_d/I_u)(C_up/C_dn), and the down ramp's node is the larger one: the drawn core gives C_dn/C_up = 1.0085 at every corner (model bench, extracted core, the runs that wrote `model/params_*.json`). Equal currents give s = 0.9917.
+What the map sees is the slopes' ratio s = (I_d/I_u)(C_up/C_dn), and the down ramp's node is the larger one: the drawn core gives C_dn/C_up = 1.0085 at every corner (model bench, extracted core, working tree of 4e52b28). Equal currents give s = 0.9917.
 
-`python3 -m model.chop_study` runs the map (8 release phases, 41 inputs, each corner's calibration from the extracted core) over 200 draws of the four halves' errors. It uses 0.59 % sigma a half, which gives the 1.67 % a state that the schematic's 30 samples gave. A draw fails when a step of the count is below 1. Draws that fail, of 200, by the mean slope ratio (swap every period, seed 11):
+`python3 -m model.chop_study` runs the map (8 release phases, 41 inputs, each corner's calibration from the extracted core, as committed in 3982781) over 200 draws of the four halves' errors. It uses 0.59 % sigma a half, which gives the 1.67 % a state that the schematic's 30 samples gave. A draw fails when a step of the count is below 1. Draws that fail, of 200, by the mean slope ratio (swap every period, seed 11):
 
 | s | tt | slow | fast |
 |---|---|---|---|
