@@ -91,8 +91,8 @@ Before this table was fixed, we explored the same space more finely in one-off s
 
 | constant | value |
 |---|---|
-| up output | 13 fingers of 2u/2u against MP0's 8: I_u = 13/8 I_R |
-| down output | 18 fingers of 2u/2u against a mirror input of 11: I_d = 18/11 I_R, r = I_d/I_u = 144/143 = 1.007 |
+| up output | 13 fingers of 2u/2u against MP0's 8: I_u = 13/8 I_R (as chosen here; now one half of a swapped PMOS pair, see "The count over mismatch" below) |
+| down output | 18 fingers of 2u/2u against a mirror input of 11: I_d = 18/11 I_R, r = I_d/I_u = 144/143 = 1.007 (as chosen here; now a swapped 1:1 NMOS pair and a fixed branch, slopes 0.996) |
 | dead time | D = 5 clocks from the deciding edge |
 | dither levels | 16 taps, 3 mV apart, 0.4775 to 0.5225 V (code 0 lowest, tap = 0.4775 V + 3 mV x code), symmetric about 0.5 V, so vhold lies between codes 7 and 8 |
 | sequence | 7-bit Fibonacci LFSR x^7 + x^6 + 1. It shifts left each bottom turn with XNOR(bit 6, bit 5) into bit 0 and is reset to all-zero in power-down (all-ones is the stuck state) |
