@@ -184,7 +184,7 @@ named in the README's results table. "Open" means the fix is not complete and th
      - The ratio is chopped: 1:1 PMOS and NMOS pairs in intcore swap roles once a period in the dead time (chop
        from a flop in pulsegen through a shifter, reset to state 0 in power-down); a fixed 2u/30u branch in the
        mirror sets the mean. The mean was moved from 1.007 of current to slopes of 0.996, since the drawn core's
-       down node is 0.85 % larger (doc/turn-map.md). All 30 samples at tt keep a step of 1 to 8 counts.
+       down node is 0.85 % larger (doc/turn-map.md). All 30 samples at tt keep a step of 2 to 8 counts (CI run of f02150b).
      - locked row monotonic_mismatch (``mono_mc`` bench, 30 samples at tt); rows ratio_sigma_* print the sigma per
        state and for the pair; fault tests/faults/chop_toggle_tied_off.patch
    * - M2
@@ -238,9 +238,10 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - C1
      - Chopped, the count over mismatch still fails at fast, where no row looked.
      - Major
-     - mono_mc runs at slow and fast as project rows. Slow holds (6 to 12 counts). At fast, 1 sample of 30 gives -2
-       counts (a 2.8-sigma pair, its ratio alternating by 5 %); the row stands in signoff/pending after 1 of 3
-       recorded attempts, with twice the pairs' area as the next.
+     - mono_mc runs at slow and fast as project rows. In the clean-clone CI run of f02150b one sample of 30
+       fails at slow (-5 counts; all 30 held at 3982781, before the pull-downs moved the slopes by 0.07 %) and
+       one at fast (0 counts; a 2.8-sigma pair, its ratio alternating by 5 %). Both rows stand in signoff/pending
+       after 1 of 3 recorded attempts, with twice the pairs' area as the next.
      - rows monotonic_mismatch_slow and monotonic_mismatch_fast
    * - C2
      - The count's spread is jitter, not a quarter of a count: 5.5 to 6 counts rms at tt on the map with 0.42 ns a

@@ -46,7 +46,7 @@ def design(corner, vin):
     grid = np.asarray(params["vin"], float)
     if not grid[0] <= vin <= grid[-1]:
         extended = dict(params, vin=sorted([*grid, vin]))
-        for key in ("i_up", "i_dn"):
+        for key in [key for key in ("i_up", "i_dn", *calibrate.SWAPPED) if key in params]:
             slope, offset = np.polyfit(grid, params[key], 1)
             extended[key] = [float(np.interp(v, grid, params[key])) if grid[0] <= v <= grid[-1]
                              else float(slope * v + offset) for v in extended["vin"]]

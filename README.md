@@ -55,15 +55,15 @@ The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netli
 | vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |
 | dither taps' lift after the control's 1024-clock sleep, vint held from 1.1 V (project row) | <= 0.3 mV | 0.040 mV | slow | schematic (ladder, cint, hold switch) | met |
 
-The count over mismatch (M1): the `mono_mc` bench takes each fixed-seed sample's own currents in both swap states and both thresholds in place from short block runs, and the rest from the corner's calibration (`model/params_CORNER.json`), then the map at 41 inputs and 8 release phases. Figures from `signoff sim signoff/masvif.toml mono_mc --corner C` on 3982781, drawn cells extracted:
+The count over mismatch (M1): the `mono_mc` bench takes each fixed-seed sample's own currents in both swap states and both thresholds in place from short block runs, and the rest from the corner's calibration (`model/params_CORNER.json`), then the map at 41 inputs and 8 release phases. Figures from the clean-clone CI run of f02150b (`.ci/run`, 6 cores), drawn cells extracted:
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| monotonic count over mismatch, 30 samples (locked) | >= 1 count each | 1 (30 samples from 1 to 8) | tt | model on block runs, core extracted | met |
-| the same at slow (project row) | >= 1 count each | 6 (6 to 12) | slow | model on block runs, core extracted | met |
-| the same at fast (project row) | >= 1 count each | -2 at sample 19 (29 of 30 hold) | fast | model on block runs, core extracted | missed; pending after 1 of 3 attempts |
-| I_d/I_u sigma at 1.3 V: state 0, state 1, pair mean (printed) | none | 2.06 %, 2.07 %, 0.024 % | tt | core extracted | printed |
-| I_d/I_u sigma at 1.5 V: state 0, state 1, pair mean (printed) | none | 1.60 %, 1.61 %, 0.014 % | tt | core extracted | printed |
+| monotonic count over mismatch, 30 samples (locked) | >= 1 count each | 2 (30 samples from 2 to 8) | tt | model on block runs, core extracted | met |
+| the same at slow (project row) | >= 1 count each | -5 at sample 29 (29 of 30 hold, 4 to 12) | slow | model on block runs, core extracted | missed; pending after 1 of 3 attempts |
+| the same at fast (project row) | >= 1 count each | 0 at sample 19 (29 of 30 hold) | fast | model on block runs, core extracted | missed; pending after 1 of 3 attempts |
+| I_d/I_u sigma at 1.3 V: state 0, state 1, pair mean (printed) | none | 2.14 %, 2.15 %, 0.014 % | tt | core extracted | printed |
+| I_d/I_u sigma at 1.5 V: state 0, state 1, pair mean (printed) | none | 1.67 %, 1.68 %, 0.008 % | tt | core extracted | printed |
 
 Before the chop, 30 samples of the ratio bench gave 2.24 % sigma at 1.3 V and 1.74 % at 1.5 V on the single ratio (17083cb, core extracted; doc/design-notes.md).
 

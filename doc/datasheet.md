@@ -77,7 +77,7 @@ Full conversions on the calibrated model at tt (`make conversions`, `model/param
 | 1.4 | 2124 to 2142 | 1.502 | 32 to 36 |
 | 1.5 | 1792 to 1813 | 1.777 | 26 to 30 |
 
-The count falls monotonically with vin at every corner on the model, but with little room: the smallest step between inputs 5 mV apart is 6, 10 and 5 counts at tt, slow and fast (worst of 16 release phases; model bench on 8327b7c, core extracted), against a residue of about 4 counts rms. Over mismatch it holds for each of 30 fixed-seed samples at tt (smallest step 1 to 8 counts) and at slow (6 to 12), and fails for 1 of 30 at fast (-2 counts; a sample whose pairs alternate the ratio by 5 %). On the map that is about 3.5 % of parts at fast, 1.5 % at tt and 0.5 % at slow (`python3 -m model.chop_study`, 200 draws; mono_mc runs of 3982781, core extracted). The count also moves by up to about 20 counts with the release phase at one input, which is the model's residue, not noise.
+The count falls monotonically with vin at every corner on the model, but with little room: the smallest step between inputs 5 mV apart is 6, 10 and 5 counts at tt, slow and fast (worst of 16 release phases; model bench on 8327b7c, core extracted), against a residue of about 4 counts rms. Over mismatch it holds for each of 30 fixed-seed samples at tt (smallest step 2 to 8 counts), and fails for 1 of 30 at slow (-5 counts) and 1 of 30 at fast (0 counts; a sample whose pairs alternate the ratio by 5 %) (mono_mc in the clean-clone CI run of f02150b, core extracted). On the map that is about 3.5 % of parts at fast, 1.5 % at tt and 0.5 % at slow (`python3 -m model.chop_study`, 200 draws). The count also moves by up to about 20 counts with the release phase at one input, which is the model's residue, not noise.
 
 The jitter is an estimate, since ngspice has no periodic noise analysis: from `.noise` of the V-to-I, the mirrors and a comparator at fixed operating points, about 0.6 ns rms a period at tt (results table), 3 % of a clock; over a conversion of 64 periods it adds about 5 ns rms, a quarter of a count, well under the residue. The comparator's share is taken at a DC point that likely reads high, and the latch's own noise is left out (doc/model.md).
 
@@ -108,7 +108,7 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 | bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | CI 0a02b6a, schematic |
 | model against transistors, up-ramp time at 1.4 V | <= 1 % | 0.069 % | tt | CI 0a02b6a, model calibrated on the core extracted |
 | monotonic 41-point count, worst of 16 release phases | >= 1 count | 6 (slow 10, fast 5; residue about 4 counts rms) | tt | model bench on 8327b7c, core extracted |
-| monotonic count over mismatch, each of 30 samples, worst of 8 release phases | >= 1 count | 1 (slow 6; fast -2 at 1 sample of 30, pending) | tt | mono_mc of 3982781, model on block runs, core extracted |
+| monotonic count over mismatch, each of 30 samples, worst of 8 release phases | >= 1 count | 2 (slow -5 and fast 0, each at 1 sample of 30, pending) | tt | mono_mc, CI f02150b, model on block runs, core extracted |
 | 41-point code linearity (printed) | none | 4.38 to 5.84 % of span | all | CI 0a02b6a, model |
 | control bench, conversions at 1.3, 1.4, 1.5 V and the other cases | 0 failures | 0 | | CI 0a02b6a, RTL in Icarus |
 | control reset test, unknown outputs | 0 | 0 | | CI 0a02b6a, RTL in Icarus |

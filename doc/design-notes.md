@@ -254,6 +254,7 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **The model bench did not list the swap's shifter.** Its decks wire Xlsc from masvif.spice, and with `lsup` missing from the bench's `cell` list the noise deck stopped ("unknown subckt"). Fix: `lsup` in the list.
 - **The whole circuit's operating point failed with the chopped core.** span, power and pd at tt stopped with "Transient op failed, timestep too small" (trouble at clk_b, singular at a ladder resistor). In power-down the PMOS cascodes are off, and pa and pb reach xu or ngd only through PMOS swap switches whose gate is low and whose other side sits near vss, so they are off too and pa and pb float. One-off op decks of the span run (3982781's netlist) isolated it: the old circuit's cells converged after dynamic gmin stepping, and the new ones failed with the schematic core, without the fixed branch and with the swap flop replaced by a source. They converged once pa and pb had a level. Fix: two 0.5u/0.5u PMOS pull-downs on pdb_h (XPpdpa, XPpdpb), drawn in the PMOS well. They take pa and pb to about |Vtp| in power-down and draw no current there (an NMOS to vss would need substrate in the well region; a pull-up to avdd would feed ngd's power-down tie through the on switch). With the core extracted the operating point still failed (the same one-off op deck on the netlist of the pull-downs' commit): a PMOS pull-down holds pa and pb only in subthreshold. `.option rshunt=1e12` (1 pS from each node to ground) or `gmin=1e-10` let it converge; more Newton iterations (itl1 = 500) or source stepping (srcsteps = 20) did not. Every configuration now runs with rshunt = 1e12. It adds a few pA a node, a few nA in all at most, against the 1 uA power-down row. An NMOS pull-down would hold pa and pb hard, but it needs a p-substrate island in the PMOS well or a route across the core's middle channel. It is left for the next drawing of the core.
 - **The span bench counted a comparator's kick as a period.** With the chopped core the span run at tt (`signoff sim signoff/masvif.toml span --corner tt`, rshunt in) read f(1.3 V) = 412 MHz: vint crossed 0.75 V at 0.8238 us, the approached comparator's clock edge pulled it back 3 mV at 0.8263 us, and it crossed again 2.4 ns later. The kick is real and was there before; the crossing had not yet fallen on it. Fix: a rising crossing counts again only after vint has fallen 20 mV below the level (`measure.ramp_crossings`, with two tests). The same run then gives 1.08 and 1.78 MHz, 0.70 MHz of span. The 1.3 V figure is lower than before because the first period starts on the wake ramp, which now settles later (the wake bench reads 0.70 us at tt against 0.51 us). vg now drives two 13-finger halves in place of the mirror's 8 (C5).
+- **The control's bench lost its pulse trains.** In the clean-clone CI run of f02150b the logic bench stopped with "i_up1 must have one value for each vin": for inputs outside 1.3 to 1.5 V the pulse trains extend the calibrated currents along their straight line, and only state 0's currents were extended. Fix: `model/pulses.py` extends every current the parameters hold; the bench then met both rows (`signoff sim signoff/masvif.toml logic`).
 - **A DC sweep a state costs an operating point each.** mono_mc's DC deck spends 90 % of its 8 s in four gmin-stepped operating points (5253 iterations for 20 points; `rusage all`, core extracted). One sweep over all four states through behavioural sources, and more Newton iterations (itl1 = 1000), still stepped gmin at every state change and took 9.8 and 10.4 s. Not fixed: the bench costs about 9 CPU-minutes a corner for 30 samples.
 
 ## Steering at the turns
