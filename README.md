@@ -110,13 +110,16 @@ Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and ev
 
 | run | cores | elapsed | CPU-minutes: masvif, cmp, rslatch, intcore, in all | verdict |
 |---|---|---|---|---|
+| commit ab40e04 (the chopped ratio, mono_mc at three corners and its fault), pinned to 6 cores (`taskset -c 2-7`) | 6 | 53.9 min | 215.8, 2.6, 5.0, 1.3: 224.7 | cmp, rslatch, intcore SIGNOFF PASS; masvif SIGNOFF OPEN (the slow and fast mismatch rows, pending) |
+| commit f02150b, pinned to 2 cores (`taskset -c 0,1`), beside the next run | 2 | 117.1 min | 218.4, 2.5, 5.3, 1.1: 227.3 | masvif SIGNOFF FAIL (the logic bench, fixed in ab40e04, and the slow mismatch row); the others PASS |
+| commit f02150b, pinned to the other 6 cores | 6 | 57.0 min | 219.7, 3.2, 5.7, 1.5: 230.1 | as the 2-core run |
 | commit 7443f7b (the 1.5 V periods run back to 6.8 us) | 8 | 49.3 min | 190.7, 2.6, 4.9, 0.6: 198.8 | all four SIGNOFF PASS |
 | commit 0a02b6a | 8 | 40.8 min | 160.3, 2.4, 4.5, 0.6: 167.8 | all four SIGNOFF PASS |
 | commit 85ee7ce, pinned to 2 cores (`taskset -c 0,1`) | 2 | 91.9 min | 170.2, 2.7, 5.2, 0.6: 178.7 | all four SIGNOFF PASS |
 | commit 85ee7ce, pinned to the other 6 cores at the same time | 6 | 48.4 min | 178.0, 2.9, 5.4, 0.7: 186.9 | all four SIGNOFF PASS |
 | commit b11ed66, before the last cuts (design notes) | 8 | 50.6 min | 212.4, 3.3, 5.5, 0.8: 221 | all four SIGNOFF PASS |
 
-Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met in each run, but the same benches cost 18 % more in the run of 7443f7b than in that of 0a02b6a (every bench alike, by the run folders: the periods run 44 against 37 minutes), so the margin is between 1 and 32 CPU-minutes with the machine's speed; the 30-minute aim is not met: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
+Since the chopped ratio the CPU budget is missed: mono_mc adds about 34 CPU-minutes for its 90 samples and 20 for its fault's 30 (the run folders of f02150b), and the whole-circuit benches did not get cheaper, so CI takes 225 to 230 CPU-minutes and 117 minutes on 2 cores, against 200 and 100 (signoff/pending, `ci_cpu_budget`). Cutting it is the next work. Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met in each run, but the same benches cost 18 % more in the run of 7443f7b than in that of 0a02b6a (every bench alike, by the run folders: the periods run 44 against 37 minutes), so the margin is between 1 and 32 CPU-minutes with the machine's speed; the 30-minute aim is not met: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
 
 Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed of each run, one ngspice thread each, with the other runs on the machine; the periods bench runs its two inputs side by side):
 
@@ -129,8 +132,8 @@ Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed o
 | pd | 1 | 8 | 9 |
 | taps, and again under its fault | 2 | 7 | 8 |
 | model | 3 | 4 | 5 |
-| mono_mc (30 samples; DC of four steering states and three threshold runs a sample) | 90 | 27 of CPU (about 9 a corner, 17 CPU-seconds a sample; runs of 3982781) | 30 |
-| mono_mc under its fault (swap tied off, 30 samples at tt) | 30 | 9 of CPU (priced from the tt run) | 10 |
+| mono_mc (30 samples a corner; DC of four steering states and three threshold runs a sample) | 90 | 34 (22 s a sample; run folders of the CI run of f02150b; 27 of CPU alone, runs of 3982781) | 36 |
+| mono_mc under its fault (swap tied off, 30 samples at tt) | 30 | 20 (41 s a sample, beside the other faults; f02150b) | 22 |
 | offset (30 samples) | 30 | 4 | 5 |
 | cmp thresholds | 1 | 3 | 3 |
 | flow | 1 | 3 | 4 |
