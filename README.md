@@ -18,44 +18,44 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 0a02b6a (`.ci/run`, 2026-12-24, empty HOME, 8 cores; `spec/table.md` of each configuration), in which all four configurations gave SIGNOFF PASS. The last run, of commit 7443f7b, changed only the 1.5 V periods run's stop time and also gave SIGNOFF PASS on all four; the worst figure of every row of `signoff/masvif.toml` is the same in both runs (a diff of the two `spec/table.md`). Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit ab40e04 (`.ci/run`, 2026-12-25, empty HOME, pinned to 6 cores; `spec/table.md` of each configuration), in which cmp, rslatch and intcore gave SIGNOFF PASS and masvif SIGNOFF OPEN, open only for the two project rows of the count over mismatch at slow and fast (signoff/pending). Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | core extracted | met |
-| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | core extracted | met |
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.597 MHz | slow | core extracted | met |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 46 | tt | core extracted | met |
 | periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | core extracted | met |
 | wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | core extracted | met |
-| up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | core extracted | met (stretch met) |
-| down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | core extracted | met (stretch met) |
-| wake to 1 % of settled current | <= 2 us | 0.76 us | slow | core extracted | met (stretch 1.2 us met) |
-| power-down current, clock running | <= 1 uA | 0.336 uA (avdd 0.027, dvdd 0.309) | fast | core extracted | met |
-| active power at 1.5 V | <= 450 uW | 364.9 uW | tt | core extracted | met |
+| up current linearity, nine inputs | <= 0.1 % of span | 0.00002 % | tt | core extracted | met (stretch met) |
+| down current linearity, nine inputs | <= 0.1 % of span | 0.0026 % | tt | core extracted | met (stretch met) |
+| wake to 1 % of settled current | <= 2 us | 0.97 us | slow | core extracted | met (stretch 1.2 us met) |
+| power-down current, clock running | <= 1 uA | 0.364 uA (avdd 0.032, dvdd 0.332) | fast | core extracted | met |
+| active power at 1.5 V | <= 450 uW | 390.4 uW | tt | core extracted | met |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
-| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | extracted | met |
+| comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.71 mV | tt | extracted | met |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | schematic | met |
 | bias start-up, after release and after a 1 us avdd ramp | <= 2 us | 0.81 us | tt | schematic | met |
 | drawn comparator offset sigma (`signoff/cmp.toml`), 30 samples | <= 10 mV | 4.39 mV | tt | extracted | met, SIGNOFF PASS |
 | drawn latch steering (`signoff/rslatch.toml`) | 0 errors | 0 | all | extracted | met, SIGNOFF PASS |
 | drawn core headroom (`signoff/intcore.toml`) | <= 1 % | 0.168 % | slow | extracted | met, SIGNOFF PASS |
 | latch inputs both active (project row, F3) | 0 cycles | 0 | all | core extracted | met |
-| hi threshold in place (project row, F4) | within 2 mV | -0.75 mV | tt | cmp extracted | met |
+| hi threshold in place (project row, F4) | within 2 mV | -0.95 mV | tt | cmp extracted | met |
 | lo threshold in place, both end taps (project row, F4) | within 2 mV | -0.12 mV | tt | cmp extracted | met |
 | dither code at 24 bottom turns against the design (project row, B3) | 0 errors | 0 | tt | schematic | met |
 | end taps in periods 3 to 10 (project rows, B2) | codes 0 and 15 | 0 and 15 | tt | core extracted | met |
 | V-to-I input offset sigma, 30 samples (project row, R1) | <= 5 mV | 2.71 mV | tt | schematic | met |
-| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.003 uA | fast | core extracted | met |
+| avdd current with dvdd absent (project row, F8) | <= 1 uA | 0.008 uA | fast | core extracted | met |
 | wake after dvdd comes up (project row, F8) | >= 1 period | 1 | tt, slow | core extracted | met |
-| model against transistors, up ramp at 1.4 V | <= 1 % | 0.069 % | tt | model calibrated on the core extracted | met |
-| monotonic 41-point count, worst of 16 phases | >= 1 count | 6 (slow 10, fast 5; model bench on 8327b7c) | tt | model calibrated on the core extracted | met, against about 4 counts rms of residue (B1) |
-| code linearity (printed) | none | 5.84 % of span | tt | model | stretch |
-| calibrated constants at tt: I_d/I_u (pair mean and each swap state), slope ratio, window, C_eff (project rows, B5) | 1.0017-1.0077, 0.9945-0.9975, 0.495-0.505 V, 4.98-5.18 pF | 1.0046, 0.9969, 0.5002 V, 5.078 pF (model bench at tt on 8327b7c, core extracted) | tt | model | met |
+| model against transistors, up ramp at 1.4 V | <= 1 % | 0.099 % | tt | model calibrated on the core extracted | met |
+| monotonic 41-point count, worst of 16 phases | >= 1 count | 5 at fast (tt 6, slow 10) | fast | model calibrated on the core extracted | met, against about 4 counts rms of residue (B1) |
+| code linearity (printed) | none | 5.46 % of span | tt | model | stretch |
+| calibrated constants at tt: I_d/I_u (pair mean and each swap state), slope ratio, window, C_eff (project rows, B5) | 1.0017-1.0077, 0.9945-0.9975, 0.495-0.505 V, 4.98-5.18 pF | 1.0046, 0.9969, 0.5002 V, 5.078 pF | tt | model | met |
 | control bench, reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus | met |
 | control flow: violations, slack slow / fast with 5 % derate | 0, >= 0 ns | 0, 0.34 / 0.08 ns | | routed | met |
-| vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 8.9 mV | slow | core extracted | met |
+| vint held near 0.5 V with dvdd absent, read at 5 us (project row, F8) | <= 20 mV | 9.3 mV | slow | core extracted | met |
 | dither taps' lift after the control's 1024-clock sleep, vint held from 1.1 V (project row) | <= 0.3 mV | 0.040 mV | slow | schematic (ladder, cint, hold switch) | met |
 
-The count over mismatch (M1): the `mono_mc` bench takes each fixed-seed sample's own currents in both swap states and both thresholds in place from short block runs, and the rest from the corner's calibration (`model/params_CORNER.json`), then the map at 41 inputs and 8 release phases. Figures from the clean-clone CI run of f02150b (`.ci/run`, 6 cores), drawn cells extracted:
+The count over mismatch (M1): the `mono_mc` bench takes each fixed-seed sample's own currents in both swap states and both thresholds in place from short block runs, and the rest from the corner's calibration (`model/params_CORNER.json`), then the map at 41 inputs and 8 release phases. Figures from the clean-clone CI runs of f02150b and ab40e04 (the same figures in both), drawn cells extracted:
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
