@@ -4,7 +4,7 @@ Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It 
 
 Inside, a V-to-I loop forces vin - vref across 40 kohm, two 1:1 pairs copy that current (13/8 each) up and down into 5 pF, swapping roles once a period so that their mismatch cancels over two periods, with a small fixed branch that holds the down slope 0.4 % below the up slope, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
 
-Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI 0a02b6a" is the clean-clone CI run of commit 0a02b6a (`.ci/run` with an empty HOME, 8 cores, `signoff run` on each configuration, all four SIGNOFF PASS), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics.
+Every figure below names its run and whether it comes from the model, the schematic or the extracted layout. "CI ab40e04" is the clean-clone CI run of commit ab40e04 (6 cores; cmp, rslatch and intcore SIGNOFF PASS, masvif SIGNOFF OPEN for the two mismatch rows at slow and fast). "CI 0a02b6a" is the clean-clone CI run of commit 0a02b6a (`.ci/run` with an empty HOME, 8 cores, `signoff run` on each configuration, all four SIGNOFF PASS), in which the drawn cells (cmp, rslatch, intcore) were simulated from their extracted netlists and the other blocks as schematics.
 
 ## Ports
 
@@ -91,17 +91,17 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.537 MHz | tt | CI 0a02b6a, core extracted |
-| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 44 | tt | CI 0a02b6a, core extracted |
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.597 MHz | slow | CI ab40e04, core extracted |
+| periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 46 | tt | CI ab40e04, core extracted |
 | periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI 0a02b6a, core extracted |
 | wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | CI 0a02b6a, core extracted |
 | up current linearity, nine inputs | <= 0.1 % of span | 0.00006 % | tt | CI 0a02b6a, core extracted |
 | down current linearity, nine inputs | <= 0.1 % of span | 0.0028 % | tt | CI 0a02b6a, core extracted |
 | up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI 0a02b6a, core extracted |
-| wake to 1 % of the settled current | <= 2 us | 0.76 us | slow | CI 0a02b6a, core extracted |
-| wake (stretch) | <= 1.2 us | 0.76 us | slow | CI 0a02b6a, core extracted |
-| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.336 uA | fast | CI 0a02b6a, core extracted |
-| active power at 1.5 V | <= 450 uW | 364.9 uW | tt | CI 0a02b6a, core extracted |
+| wake to 1 % of the settled current | <= 2 us | 0.97 us | slow | CI ab40e04, core extracted |
+| wake (stretch) | <= 1.2 us | 0.97 us | slow | CI ab40e04, core extracted |
+| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.364 uA | fast | CI ab40e04, core extracted |
+| active power at 1.5 V | <= 450 uW | 390.4 uW | tt | CI ab40e04, core extracted |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI 0a02b6a, extracted |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI 0a02b6a, extracted |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI 0a02b6a, schematic |
@@ -134,8 +134,8 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 
 | figure | value | source |
 |---|---|---|
-| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 364.9 uW | CI 0a02b6a, tt, core extracted |
-| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.336 uA (avdd 0.027, dvdd 0.309 uA) | CI 0a02b6a, fast, core extracted |
+| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 390.4 uW (avdd 378.2, dvdd 12.2 uW) | CI ab40e04, tt, core extracted |
+| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.364 uA (avdd 0.032, dvdd 0.332 uA) | CI ab40e04, fast, core extracted |
 | avdd current with dvdd absent | 0.003 uA | CI 0a02b6a, fast, core extracted |
 | current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
 
@@ -143,7 +143,7 @@ In power-down the bias and the V-to-I loop are off, both comparators are parked 
 
 ## Wake
 
-The integrator current is within 1 % of its settled value 0.51 us after pd is released at tt, 0.76 us at slow and 0.56 us at fast (wake bench, CI 0a02b6a, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
+The integrator current is within 1 % of its settled value 0.61 us after pd is released at tt, 0.97 us at slow and 0.70 us at fast (wake bench, CI ab40e04, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
 
 ![wake transient at slow](wake.png)
 
