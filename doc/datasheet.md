@@ -143,7 +143,7 @@ In power-down the bias and the V-to-I loop are off, both comparators are parked 
 
 ## Wake
 
-The integrator current is within 1 % of its settled value 0.61 us after pd is released at tt, 0.97 us at slow and 0.70 us at fast (wake bench, CI ab40e04, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot is drawn from the slow corner's run of that CI run (`python3 doc/plots.py RUN_FOLDER`).
+The integrator current is within 1 % of its settled value 0.61 us after pd is released at tt, 0.97 us at slow and 0.70 us at fast (wake bench, CI ab40e04, intcore extracted, the bias, V-to-I, mirror and pd shifter as schematics). The bench holds vint at 0.75 V with a source and reads the current into it, so the plot shows the current and the cascode bias, not a free vint. The plot was drawn from the slow corner's run of CI 0a02b6a, before the chopped core, and is not redrawn yet (`python3 doc/plots.py RUN_FOLDER`).
 
 ![wake transient at slow](wake.png)
 
