@@ -99,22 +99,6 @@ def whole(folder):
     measure.emit("vl_drift_mv", max(drift) * 1e3)
 
 
-def power(folder):
-    time, (pulse, avdd_power, dvdd_power) = measure.read_table(folder / "power.dat", 3)
-    edges = pulse_edges(time, pulse)
-    edges = edges[edges > 0.2e-6][:3]
-    if len(edges) < 3:
-        raise measure.MeasureError(f"{len(edges)} pulses after the release, three needed")
-    window = (time >= edges[0]) & (time <= edges[-1])
-    span = edges[-1] - edges[0]
-    analog = np.trapezoid(avdd_power[window], time[window]) / span
-    digital = np.trapezoid(dvdd_power[window], time[window]) / span
-    measure.emit("p_uw", (analog + digital) * 1e6)
-    measure.emit("p_avdd_uw", analog * 1e6)
-    measure.emit("p_dvdd_uw", digital * 1e6)
-    measure.emit("power_periods", len(edges) - 1)
-
-
 def span(folder):
     frequency = {}
     for name in ("13", "15"):
@@ -156,7 +140,7 @@ def taps(folder):
     measure.emit("swap_errors", sum(state != k % 2 for k, state in enumerate(states)))
 
 
-BENCHES = {"span": span, "startup": startup, "lin": lin, "wake": wake, "whole": whole, "power": power,
+BENCHES = {"span": span, "startup": startup, "lin": lin, "wake": wake, "whole": whole,
            "taps": taps}
 
 
