@@ -15,7 +15,10 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "convert"
 CLOCK = 20e-9
-INPUTS = {1.3: 5.5e-6, 1.4: 4.5e-6, 1.5: 3.5e-6}
+# each run stops about 0.2 us after the fourth pulse: the first pulse comes about 0.6 us after the
+# release at 1.5 V (the power bench at tt), then periods of about 44, 36 and 30 clocks; a run that
+# ends short prints no figure
+INPUTS = {1.3: 3.8e-6, 1.4: 3.2e-6, 1.5: 2.8e-6}
 CELLS = ["bias", "vi", "mirror", "intcore", "cint", "ladder", "cmp", "rslatch", "lsup", "lsup_fs",
          "pulsegen", "masvif"]
 
@@ -38,15 +41,18 @@ def deck(pdk, vin, stop):
              f".include {cells}",
              ".temp 27",
              ".param vdd=3.3 dvdd=1.2",
-             ".option method=gear klu reltol=5e-4 cshunt=1e-15"]
+             ".option method=gear klu reltol=5e-4 cshunt=1e-15 rshunt=1e12",
+             ".ic v(xdut.vint)=0.5"]
     lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
-    lines += ["Vdd avdd 0 {vdd}",
-              "Vdv dvdd 0 {dvdd}",
+    # both supplies ramp up in 20 ns with pd high, so the operating point is that of an
+    # unpowered circuit, as in the power bench
+    lines += ["Vdd avdd 0 pwl(0 0 20n {vdd})",
+              "Vdv dvdd 0 pwl(0 0 20n {dvdd})",
               "Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)",
               "Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1",
               "Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1",
               "Cclk clk 0 20f",
-              "Vpd pd_s 0 pwl(0 {dvdd} 0.2u {dvdd} 0.2003u 0)",
+              "Vpd pd_s 0 pwl(0 0 20n {dvdd} 0.2u {dvdd} 0.2003u 0)",
               "Rpd pd_s pd 1k",
               "Cpdn pd 0 10f",
               "Vref vref_s 0 1.1",

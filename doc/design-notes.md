@@ -257,6 +257,18 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **The control's bench lost its pulse trains.** In the clean-clone CI run of f02150b the logic bench stopped with "i_up1 must have one value for each vin": for inputs outside 1.3 to 1.5 V the pulse trains extend the calibrated currents along their straight line, and only state 0's currents were extended. Fix: `model/pulses.py` extends every current the parameters hold; the bench then met both rows (`signoff sim signoff/masvif.toml logic`).
 - **A DC sweep a state costs an operating point each.** mono_mc's DC deck spends 90 % of its 8 s in four gmin-stepped operating points (5253 iterations for 20 points; `rusage all`, core extracted). One sweep over all four states through behavioural sources, and more Newton iterations (itl1 = 1000), still stepped gmin at every state change and took 9.8 and 10.4 s. Not fixed: the bench costs about 9 CPU-minutes a corner for 30 samples.
 
+
+## Clocking only what has work
+
+Figures in this section are from `signoff sim signoff/masvif.toml power --corner tt` (drawn cells extracted, the rest schematics) and from `signoff run signoff/rslatch.toml` (extracted), run while working, as each item says.
+
+- **The power bench needed each block's share.** The bench (`benches/power.py`) now gives each block's avdd and dvdd pins a supply source of its own, made from `cells/masvif.spice` when it runs, and prints every share from the one run. Before any change (commit a44e2d7): 389.4 uW in all at 1.5 V, of which intcore 144.8, vi 58.5, rslatch 71.4, the clock shifter 45.5 (the other shifters 3.8), the two comparators 37.6, bias 15.3, the pulse generator 11.7 on dvdd and the mirror cell 0.2. The CI run of ab40e04 read 390.4 uW with the old deck.
+- **0 V meters in series with the shared rail failed, twice.** First the operating point: with a meter on the pulse generator's dvdd alone, gmin and source stepping failed (singular at a flip-flop's inner node), where the same deck without it converged by dynamic gmin stepping; meters on bias or rslatch alone converged. The operating point of the powered-down macro converges by luck of the matrix order. Fix: the supplies ramp up from 0 V in 20 ns with pd high, so the operating point is that of an unpowered circuit, and vint starts at its hold level by `.ic`. Then the cost: with meters the run took 15 Newton iterations a time point instead of 4 (0.35 us at tt: 237 against 50 CPU-seconds); `abstol = 1e-9` brought it back, so the meters' branch currents were what failed to converge. Fix: one ideal source a block at the rail's level, which is the same circuit as one ideal shared rail (43 CPU-seconds for the same 0.35 us).
+- **The dead-time chain was clocked every clock.** Its nine latches (Xl3 to Xl11) have work only from the edge where e follows q until F5 has followed e, about 5 of every 15 to 25 clocks. They now take ckbc and ckc, an OR-type gate parked high (like the steering): ckbc = NOR(clk_h, actb), ckc its inverse, actb = XNOR(e, f5) from one OAI22 that reads f5 through two inverters, so the window closes only after f5 has switched. While idle ckc is high and ckbc low: the odd latches hold and the even ones pass values that already agree. e changes only while the chain is parked, so the turn register's ckb/ck and the chain's ckbc/ckc need no margin against each other, and inside the chain the overlaps stay 1-1 at the falling edge and 0-0 at the rising edge. A separate gated pair for the odd and the even latches was not used: the odd latches' NMOS would open while the even latches' PMOS is still on, a race-through path the chain does not have. The redrawn row (169.43 x 14.84 um, 178 devices) puts clk_h's four gates side by side and the turn register's two latches, mirrored, beside Xck2: the always-running ckb and ck straps went from 32.7 and 23.5 fF to 5.7 and 4.0 fF; ckbc and ckc carry 25.7 and 17.8 fF, charged only in a window. `signoff run signoff/rslatch.toml` gave SIGNOFF PASS (DRC, LVS 178 devices and 83 nets, steer 0 errors at three corners, with the new chain-clock check); dead times 5.11 to 5.15 clocks (before 5.11 to 5.17). The power bench gave 369.8 uW (rslatch 50.0 uW, from 71.4).
+- **On the schematic the gating costs more than it saves.** The steering bench's schematic current went from 10.10 to 11.13 uA: the added NOR and inverter cost about 20 fC in each active clock, and without wiring an idle clock saves only about 30 fC. It pays with the drawn straps, where an idle clock saves 211 fC (extracted steering run: 16.8 uA in an idle clock before, 6.3 uA after).
+- **The turn is slower by 0.07 ns.** q and qb now run about 23 um further, over the new gates: extracted at tt, the latch's own delay went from 0.75 to 0.84 ns and the turn (clock edge to up off) from 3.50 to 3.57 ns. The model takes latency from its calibration; the committed parameters were not regenerated for it.
+- **The chain's keepers now dominate its cost.** Their long gates take about 165 fC in each active clock, about 0.75 pC a turn. Left as they are.
+
 ## Steering at the turns
 
 - **The steering is break before make at each ramp's end.** rslatch drives upb about 0.08 ns ahead of up, and dn about 0.07 ns ahead of dnb, so at the end of an up ramp the switch to vint (XSu) opens before the dump (XSud) closes, and the same at the end of a down ramp; at a ramp's start the order is make before break (0.08 to 0.12 ns). The steer bench of `rslatch.toml` now prints both gaps and the jump of the output pair's drains (`signoff sim signoff/rslatch.toml steer`, rslatch extracted, intcore schematic, its pair held by fixed gate voltages): gaps 0.073 to 0.080 ns (up) and 0.063 to 0.080 ns (down) over tt, slow and fast; xu jumps 0.39 to 0.65 V above its dump level and is back within 10 mV after 0.38 to 0.45 ns; xd dips 42 to 51 mV for under 0.1 ns (a copy of the bench saving xu and xd, run once at each corner, gave these; the committed bench gives 0.078 ns, 0.070 ns, 0.538 V and 0.051 V at tt). No fix: the jump comes after vint is cut off, its charge goes to the dump, and it settles within half a nanosecond of a five-clock (100 ns) dead time, so the next ramp starts from the same xu as without it. The only effect on vint is that the ramp stops about 0.08 ns earlier, which is part of the turn latency that the model takes from its block runs.
