@@ -99,15 +99,48 @@ def whole(folder):
     measure.emit("vl_drift_mv", max(drift) * 1e3)
 
 
+# the nodes that benches/span.sp holds with .ic while its operating point is solved; ngspice drops an
+# .ic on a node that does not exist without a word, so each must be listed in the initial solution
+SPAN_HELD = ("xdut.vint", "xdut.xpg.pdb", "xdut.xpg.xicg.int_gate", "xdut.xpg.xlg.int_gate", "xdut.xrs.pdb",
+             "xdut.xrs.q")
+
+
 def span(folder):
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError:
+        raise measure.MeasureError("run.log: cannot read the simulator's log") from None
+    if "Transient op" in log:
+        raise measure.MeasureError("run.log: the operating point failed and became a transient one")
+    solutions = log.split("Initial Transient Solution")[1:]
+    if len(solutions) != 2:
+        raise measure.MeasureError(f"run.log: {len(solutions)} initial solutions, two expected")
+    for solution in solutions:
+        listed = {line.split()[0] for line in solution.splitlines() if line.strip()}
+        missing = [node for node in SPAN_HELD if node not in listed]
+        if missing:
+            raise measure.MeasureError(f"run.log: held node {missing[0]} is not in the circuit")
     frequency = {}
     for name in ("13", "15"):
-        time, (vint,) = measure.read_table(folder / f"span{name}.dat", 1)
+        time, (vint, direction, *bits, chop) = measure.read_table(folder / f"span{name}.dat", 7)
         # the approached comparator's kick pulls vint back by about 3 mV at each clock edge; a
         # crossing counts again only after vint has fallen 20 mV below the level
         rising = measure.ramp_crossings(time, vint, 0.75, 0.02)
         if len(rising) < 2:
             raise measure.MeasureError(f"span{name}.dat: {len(rising)} rising crossings of 0.75 V, two needed")
+        # the run starts from its operating point: the first ramp must rise from 0.5 V at t = 0, and
+        # the timed period must hold one bottom turn, on tap code 0 in swap state 0, as after a wake
+        if abs(vint[0] - 0.5) > 1e-3 or np.interp(5e-9, time, vint) <= vint[0]:
+            raise measure.MeasureError(f"span{name}.dat: vint starts at {vint[0]:.4f} V, not rising from 0.5 V")
+        half = 0.5 * np.max(direction)
+        bottoms = measure.crossings(time, direction, half, rising=False)
+        bottoms = bottoms[(bottoms > rising[0]) & (bottoms < rising[1])]
+        if len(bottoms) != 1:
+            raise measure.MeasureError(f"span{name}.dat: {len(bottoms)} bottom turns in the timed period, one expected")
+        code = sum(int(np.interp(bottoms[0] - 1e-9, time, bit) > half) << k for k, bit in enumerate(bits))
+        state = int(np.interp(bottoms[0] - 1e-9, time, chop) > half)
+        if code != 0 or state != 0 or chop[0] > half:
+            raise measure.MeasureError(f"span{name}.dat: tap code {code}, swap state {state} in the first down ramp; 0 and 0 expected")
         frequency[name] = 1e-6 / (rising[1] - rising[0])
         measure.emit(f"f{name}_mhz", frequency[name])
     measure.emit("df_mhz", frequency["15"] - frequency["13"])

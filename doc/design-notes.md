@@ -242,6 +242,9 @@ The bench was checked against two slips, each run once on the schematic at tt in
 - **Two more ways to a cheaper microsecond, neither of which worked** (one-off decks, 1.5 us of the 1.5 V periods run at tt, `rusage all`). Where the time points fall: in a taps run, about 90 of the 114 accepted points a clock lie within 3 ns of a clock edge, and the load of the devices takes 92 % of the time. A 5 ns or 2 ns cap on the step in place of the print step's 1 ns: 9352 and 9415 accepted points against 9612, and no less CPU (404 and 410 s against 390 s, run side by side). A sine clock into the driver, which has no breakpoints: "timestep too small" at clk_b at 0.2 us. The whole-circuit microsecond stays at about 4.3 CPU-minutes at tt (390 s for 1.5 us).
 - **Cuts of simulated time.** The supply-sequence run already woke the macro and ran it at 1.5 V from a 10 kohm source, as the whole bench did from a DC start; one run now does both (`whole`: dvdd absent to 5.5 us, release at 6.5 us, stop 1.65 us after it, 8.15 us in all), and the seq rows read its figures. At slow it gives the same supply-sequence figures (8.90 against 8.87 mV off the hold tap) and vint 0.421 to 1.015 V against 0.424 to 1.018 V. The 1.3 V periods run stops at 10.0 us in place of 10.5 us (pulse 11 at 9.57 us at tt). The 1.5 V run was cut to 6.5 us on a wrong reading of pulse 11 (6.27 us, where the run folders of b11ed66 and 0a02b6a show 6.49 us); the CI run of 0a02b6a passed with 14 ns to spare, and the run is back at 6.8 us. the taps run turns every 2 clocks (24 bottom turns by 2.3 us, 0 errors at tt), the pd bench powers down at 1 us, after the first turns, and reads 1.5 us later as before (0.336 uA at fast, as before), and the power bench averages the two periods from the first pulse (364.9 uW at tt against 366.7 uW two periods later).
 - **Within the CPU budget, not within 30 minutes.** After those cuts the clean-clone CI run of 85ee7ce pinned to 2 cores took 91.9 minutes and 178.7 CPU-minutes, and the run of 0a02b6a on 8 cores 40.8 minutes and 167.8 CPU-minutes, all four configurations SIGNOFF PASS (README, CI budget). The 8-core run is set by the 1.3 V periods run, 37 minutes for 10 us on one thread, followed by the faults (the taps fault, 3 minutes). Nothing left shortens that run: the row needs periods 3 to 10 after a wake, ngspice cannot hand a state to a second process, signoff runs ngspice on one thread, and the three recorded ways to a cheaper microsecond (default reltol, a larger step cap, a sine clock) failed or gained nothing. The 30-minute aim stays open as out of reach (signoff/pending, ci_budget), with 40.8 minutes its best figure.
+- **The span bench timed its first period on the wake ramp.** The bench woke the macro at 0.1 us and timed the first period from the first rising crossing of 0.75 V, 0.72 us after the release at tt, where the up ramp was still 13 % below its settled slope (1.39 against 1.60 V/us between 0.75 and 0.80 V). Fitted from 0.77 to 0.95 V, the first up ramp after 0.75 V ran 5.6 % and 3.0 % slow at tt (1.3 and 1.5 V), 1.7 % and 4.1 % at slow, 10 % and 14 % at fast, while the down ramp and the second up ramp matched an operating-point start to 0.6 %. At slow the 1.5 V run's second crossing came at 1.498 us, 2 ns before the run stopped. Fix: each run starts awake from an operating point (pd low from t = 0, vint held at 0.5 V and every store that a wake finds reset held in reset while the point is solved, `.ic` in `benches/span.sp`), and stops when vint is 20 mV past its second crossing (`stop when` on vint). post.py fails the run unless vint starts at 0.5 V and rises, and the timed period holds one bottom turn, on tap code 0 in swap state 0. By single-bench runs (`signoff sim signoff/masvif.toml span --corner C`, core extracted, other work on the machine; the old deck run by hand with the same header): f13, f15 and df 0.96328, 1.56027 and 0.59699 MHz at slow, 1.08156, 1.78239 and 0.70083 at tt, 1.24278, 1.89992 and 0.65713 at fast before; 0.96528, 1.56703 and 0.60174, 1.09439, 1.79362 and 0.69923, 1.25879, 1.93236 and 0.67357 after. The whole difference sits in the first rise from 0.75 V to the top (11.3 ns at 1.3 V and tt) and in the turn overshoots that follow from it. CPU: 606, 700 and 627 s before; 345, 332 and 287 s after (the operating-point start alone, with fixed stops at 1.4 and 1.0 us: 493 s at tt, the same figures to eight digits). One run for both inputs (vin stepped to 1.5 V after the 1.3 V period, the 1.5 V period timed as the third, on the same tap code and swap state as the first) needs 2.26 us against 1.71 us for the two runs, and gives f15 = 1.67707 MHz: the V-to-I settles within 0.4 us of the step (vr within 0.1 mV of 1.5 V by 1.5 us), but that period starts at another phase of the clock and its two turns overshoot by 29 and 34 mV more, 1.9 clocks. Not kept.
+- **Simulator settings, one at a time, none kept.** One-off decks of the 1.5 V span run as it was (wake at 0.1 us, 1.5 us, tt, core extracted, `rusage all`, run beside other work: three runs with the same time points took 265 to 290 s); reference 282 CPU-s, 9634 accepted and 3314 rejected points, 53943 iterations, f15 = 1.7823864 MHz. A setting had to leave f15 unchanged to five digits. Bench clock edges of 1 ns (edge centres kept): 320 s, 1.7824819. 0.1 ns edges: 274 s (50240 iterations), 1.7824662. A 2 ns step cap: 280 s, 1.7825624. maxord = 3: the same points and iterations as the reference. trtol = 10: 259 s, 1.7820956. vntol = 1e-5: 261 s (52961 iterations), 1.7823958. abstol = 1e-11: 275 s, 1.7824141. chgtol = 1e-13: 153 s, 1.6643834. method = trap: 204 s, 1.6658790. Six more saved vectors (those the new span deck saves): the same points, 265 s. vntol and abstol held five digits, but saved under 2 % of the iterations, within the CPU time's repeatability, and were not run on the full bench. Each setting that moved the time steps moved f15 by 5 to 160 ppm (chgtol and trap by 6.5 %), so a one-period figure keeps five digits only where the steps hardly change.
+- **The supply sequence comes up in another state with a coarser step.** The whole bench at tt with a 10 ns step cap (`tran 1n 8.15u 0 10n`, against the print step's 1 ns) drew 569.9 uA from avdd with dvdd absent, against 0.0034 uA: the current rises during the avdd ramp (39 uA at 0.5 us, 575 uA at 1 us) and stays, with pd_h high and nbias at 0. With 1 ns the run takes 52 CPU-s to 5 us and draws 0.0034 uA. At 5 us the four tap-select shifters (Xls0 to Xls3) sat with nl and nr both at 1.165 V, the balance point of their cross-coupled latch, where both output inverters conduct; in the 1 ns run each latch leaves that point for a rail during the ramp (both runs' node voltages at 5 us, `.save all`). The balance point is unstable and a real part leaves it at once, but nothing in the shifter sets a side while dvdd is absent, so the seq_current figure rests on the simulator's step to break the symmetry. Not changed here (cells are untouched); a small asymmetry in the latch, or a level that dvdd-absent sets, would make the figure independent of the step.
 
 ## The chopped slope ratio
 
