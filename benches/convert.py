@@ -11,14 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from post import HELD  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "convert"
 CLOCK = 20e-9
-# each run stops about 0.2 us after the fourth pulse: the first pulse comes about 0.6 us after the
-# release at 1.5 V (the power bench at tt), then periods of about 44, 36 and 30 clocks; a run that
-# ends short prints no figure
-INPUTS = {1.3: 3.8e-6, 1.4: 3.2e-6, 1.5: 2.8e-6}
+# each run starts awake from an operating point, as the span and power benches do, and stops
+# about 0.15 us after its fourth pulse: the first comes at about 0.17 us at 1.5 V, then periods of
+# about 44, 36 and 30 clocks; a run that ends short prints no figure
+INPUTS = {1.3: 3.1e-6, 1.4: 2.5e-6, 1.5: 2.0e-6}
 CELLS = ["bias", "vi", "mirror", "intcore", "cint", "ladder", "cmp", "rslatch", "lsup", "lsup_fs",
          "pulsegen", "masvif"]
 
@@ -42,17 +43,16 @@ def deck(pdk, vin, stop):
              ".temp 27",
              ".param vdd=3.3 dvdd=1.2",
              ".option method=gear klu reltol=5e-4 cshunt=1e-15 rshunt=1e12",
-             ".ic v(xdut.vint)=0.5"]
+             # held only while the operating point is solved: vint on 0.5 V, the logic in reset
+             ".ic " + " ".join(f"v({node})={value}" for node, value in HELD.items())]
     lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
-    # both supplies ramp up in 20 ns with pd high, so the operating point is that of an
-    # unpowered circuit, as in the power bench
-    lines += ["Vdd avdd 0 pwl(0 0 20n {vdd})",
-              "Vdv dvdd 0 pwl(0 0 20n {dvdd})",
+    lines += ["Vdd avdd 0 {vdd}",
+              "Vdv dvdd 0 {dvdd}",
               "Vclk clk_g 0 pulse(0 {dvdd} 5n 0.3n 0.3n 9.7n 20n)",
               "Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1",
               "Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1",
               "Cclk clk 0 20f",
-              "Vpd pd_s 0 pwl(0 0 20n {dvdd} 0.2u {dvdd} 0.2003u 0)",
+              "Vpd pd_s 0 0",
               "Rpd pd_s pd 1k",
               "Cpdn pd 0 10f",
               "Vref vref_s 0 1.1",
@@ -81,9 +81,9 @@ def simulate(pdk, vin, stop):
         raise measure.MeasureError(f"ngspice failed at {vin} V, see {OUT}/convert_{vin}.log")
     time, (pulse,) = measure.read_table(OUT / f"pulse_{vin}.dat", 1)
     edges = measure.crossings(time, pulse, 0.6)
-    clocks = measure.whole_clocks(edges, CLOCK)[1:]
-    if len(clocks) < 2:
-        raise measure.MeasureError(f"{len(clocks)} periods after the first at {vin} V")
+    clocks = measure.whole_clocks(edges, CLOCK)
+    if len(clocks) < 3:
+        raise measure.MeasureError(f"{len(clocks)} periods at {vin} V, three needed")
     return clocks
 
 

@@ -99,10 +99,27 @@ def whole(folder):
     measure.emit("vl_drift_mv", max(drift) * 1e3)
 
 
-# the nodes that benches/span.sp holds with .ic while its operating point is solved; ngspice drops an
-# .ic on a node that does not exist without a word, so each must be listed in the initial solution
-SPAN_HELD = ("xdut.vint", "xdut.xpg.pdb", "xdut.xpg.xicg.int_gate", "xdut.xpg.xlg.int_gate", "xdut.xrs.pdb",
-             "xdut.xrs.q")
+# the nodes that an awake start (benches/span.sp, benches/power.py) holds with .ic while its
+# operating point is solved: vint on 0.5 V and each store that a wake finds reset held in reset
+HELD = {"xdut.vint": 0.5, "xdut.xpg.pdb": 0, "xdut.xpg.xicg.int_gate": 0, "xdut.xpg.xlg.int_gate": 0,
+        "xdut.xrs.pdb": 0, "xdut.xrs.q": 0}
+
+
+def check_held(log, runs):
+    """The operating points of an awake start: each solved, each with every held node in the circuit.
+
+    ngspice drops an .ic on a node that does not exist without a word, so each held node must be
+    listed in the initial solution."""
+    if "Transient op" in log:
+        raise measure.MeasureError("the operating point failed and became a transient one")
+    solutions = log.split("Initial Transient Solution")[1:]
+    if len(solutions) != runs:
+        raise measure.MeasureError(f"{len(solutions)} initial solutions, {runs} expected")
+    for solution in solutions:
+        listed = {line.split()[0] for line in solution.splitlines() if line.strip()}
+        missing = [node for node in HELD if node not in listed]
+        if missing:
+            raise measure.MeasureError(f"held node {missing[0]} is not in the circuit")
 
 
 def span(folder):
@@ -110,16 +127,10 @@ def span(folder):
         log = (folder / "run.log").read_text()
     except OSError:
         raise measure.MeasureError("run.log: cannot read the simulator's log") from None
-    if "Transient op" in log:
-        raise measure.MeasureError("run.log: the operating point failed and became a transient one")
-    solutions = log.split("Initial Transient Solution")[1:]
-    if len(solutions) != 2:
-        raise measure.MeasureError(f"run.log: {len(solutions)} initial solutions, two expected")
-    for solution in solutions:
-        listed = {line.split()[0] for line in solution.splitlines() if line.strip()}
-        missing = [node for node in SPAN_HELD if node not in listed]
-        if missing:
-            raise measure.MeasureError(f"run.log: held node {missing[0]} is not in the circuit")
+    try:
+        check_held(log, 2)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"run.log: {error}") from None
     frequency = {}
     for name in ("13", "15"):
         time, (vint, direction, *bits, chop) = measure.read_table(folder / f"span{name}.dat", 7)

@@ -7,10 +7,10 @@ they follow its wiring. An ideal rail shared by every block and one ideal source
 the same circuit; 0 V meters in series with one shared rail took four times the Newton
 iterations a time point, on their branch currents (design notes).
 
-Averaged over the two periods that follow the first pulse after the release (0.79, 1.39 and
-about 1.99 us at tt: the whole bench's pulses in the CI run of b11ed66, then a period of
-0.6 us); the wake bench finds the integrator current within 1 % of settled 0.51 us after the
-release, before the first pulse.
+The run starts awake from an operating point, as the span bench does: pd low from t = 0, vint
+held on 0.5 V and the logic held in its reset state while the operating point is solved, so no
+wake is simulated and the first ramp starts settled. Averaged over the two periods that follow
+the first pulse (at about 0.17 us at tt, then periods of about 0.6 us).
 """
 
 import os
@@ -23,11 +23,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from post import HELD, check_held  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RELEASE = 0.2e-6
-RAMP = 20e-9
-STOP = 2.2e-6
+# the third pulse comes at about 1.37 us at tt
+STOP = 1.55e-6
 SUPPLIES = ("avdd", "dvdd")
 
 # the blocks of the share table, by instance of cells/masvif.spice
@@ -41,21 +41,14 @@ DECK = """Masvif active power at vin 1.5 V, each block on a supply source of its
 .include {header}
 .include {netlist}
 {macro}
-* SUPPLIES
-* Both ramp up from 0 V in 20 ns with pd high, as at power-up, so the operating point is that of
-* an unpowered circuit; the state in power-down comes from the transient. The operating point
-* of the powered-down macro itself converged only by luck of the matrix order (a 0 V meter on the
-* pulse generator's dvdd made it fail; design notes). vint starts at its hold level, as a long
-* power-down leaves it.
-Vdd avdd 0 pwl(0 0 {ramp} {{vdd}})
-Vdv dvdd 0 pwl(0 0 {ramp} {{dvdd}})
-.ic v(xdut.vint)=0.5
+Vdd avdd 0 {{vdd}}
+Vdv dvdd 0 {{dvdd}}
 Vclk clk_g 0 pulse(0 {{dvdd}} 5n 0.3n 0.3n 9.7n 20n)
 Vdrv vdrv 0 {{dvdd}}                                  ; the driver's own supply, kept out of the macro's current
 Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
 Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1
 Cclk clk 0 20f                                      ; estimated clock net from the sensor chip
-Vpd pd_s 0 pwl(0 0 {ramp} {{dvdd}} {release} {{dvdd}} {release_end} 0)
+Vpd pd_s 0 0                                        ; awake from t = 0
 Rpd pd_s pd 1k
 Cpdn pd 0 10f                                       ; estimated pd net
 Vref vref_s 0 1.1
@@ -65,6 +58,10 @@ Rin vin_s vin 10k
 
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                                  ; estimated load of the counter input
+
+* THE OPERATING POINT
+* held only while it is solved, released at t = 0 (benches/post.py, HELD; benches/span.sp)
+.ic {held}
 
 * only the vectors this deck reads: the whole circuit's every node would take about 1 GB
 .save v(pulse) v(avdd) v(dvdd) i(Vdd) i(Vdv) i(Vref) {sources}
@@ -78,7 +75,7 @@ wrdata power.dat v(pulse) v(avdd) v(dvdd) i(Vdd) i(Vdv) i(Vref) {sources}
 """
 
 
-def supplied(text, ramp):
+def supplied(text):
     """cells/masvif.spice with each instance's supply pins on a source of its own; the sources."""
     lines, sources = [], []
     for line in text.splitlines():
@@ -94,7 +91,7 @@ def supplied(text, ramp):
                 tokens = [tokens[0]] + [node if t == rail else t for t in tokens[1:]]
                 source = f"Vs{rail[0]}_{name.lower()}"
                 level = "vdd" if rail == "avdd" else "dvdd"
-                lines.append(f"{source} {node} 0 pwl(0 0 {ramp} {{{level}}})")
+                lines.append(f"{source} {node} 0 {{{level}}}")
                 sources.append((name, rail, source))
         lines.append(" ".join(tokens) + (f" ;{comment}" if comment else ""))
     return "\n".join(lines), sources
@@ -108,9 +105,9 @@ def figures(folder, sources):
     if level <= 0.1:
         raise measure.MeasureError("no pulse after the release")
     edges = measure.crossings(time, pulse, level, rising=True)
-    edges = edges[edges > RELEASE][:3]
+    edges = edges[:3]
     if len(edges) < 3:
-        raise measure.MeasureError(f"{len(edges)} pulses after the release, three needed")
+        raise measure.MeasureError(f"{len(edges)} pulses, three needed")
     window = (time >= edges[0]) & (time <= edges[-1])
     span = edges[-1] - edges[0]
 
@@ -144,12 +141,11 @@ def figures(folder, sources):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    ramp = f"{RAMP * 1e9:g}n"
-    macro, sources = supplied((ROOT / "cells" / "masvif.spice").read_text(), ramp)
+    macro, sources = supplied((ROOT / "cells" / "masvif.spice").read_text())
     names = " ".join(f"i(v.xdut.{source.lower()})" for (_, _, source) in sources)
+    held = " ".join(f"v({node})={value}" for node, value in HELD.items())
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], macro=macro,
-                       sources=names, release=f"{RELEASE * 1e9:g}n", release_end=f"{RELEASE * 1e9 + 0.3:g}n",
-                       stop=f"{STOP * 1e6:g}u", ramp=ramp)
+                       sources=names, held=held, stop=f"{STOP * 1e6:g}u")
     (folder / "power.sp").write_text(deck)
     with open(folder / "power.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "power.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
@@ -158,6 +154,7 @@ def main():
         print(f"power: ngspice failed (exit {code}), see power.log", file=sys.stderr)
         return 1
     try:
+        check_held(text, 1)
         figures(folder, sources)
     except measure.MeasureError as error:
         print(f"power: {error}", file=sys.stderr)
