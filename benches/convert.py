@@ -20,8 +20,8 @@ CLOCK = 20e-9
 # about 0.15 us after its fourth pulse: the first comes at about 0.17 us at 1.5 V, then periods of
 # about 44, 36 and 30 clocks; a run that ends short prints no figure
 INPUTS = {1.3: 3.1e-6, 1.4: 2.5e-6, 1.5: 2.0e-6}
-CELLS = ["bias", "vi", "mirror", "intcore", "cint", "ladder", "cmp", "rslatch", "lsup", "lsup_fs",
-         "pulsegen", "masvif"]
+CELLS = ["bias", "vi", "mirror", "intcore", "cint", "ladder", "cmp", "rslatch", "lsup", "lsup_ck",
+         "lsup_fs", "pulsegen", "masvif"]
 
 
 def kit():

@@ -21,7 +21,7 @@ XMdn dir_h dirb 0 0 sg13_hv_nmos w=0.3u l=0.45u
 XMdp dir_h dirb avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 
 Xlpd avdd dvdd 0 pd pd_h pdb_h lsup_fs
-Xlck avdd dvdd 0 gclk clk_h clk_hb lsup
+Xlck avdd dvdd 0 gclk clk_h lsup_ck
 Xls0 avdd dvdd 0 sel0 sel0_h sel0b_h lsup
 Xls1 avdd dvdd 0 sel1 sel1_h sel1b_h lsup
 Xls2 avdd dvdd 0 sel2 sel2_h sel2b_h lsup

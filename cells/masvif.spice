@@ -18,7 +18,7 @@ Xrs avdd vss hip lop clk_h pd_h up upb dn dnb dir_h clk_hi clk_lo rslatch
 
 * LEVEL SHIFTERS
 Xlpd avdd dvdd vss pd pd_h pdb_h lsup_fs
-Xlck avdd dvdd vss gclk clk_h clk_hb lsup
+Xlck avdd dvdd vss gclk clk_h lsup_ck                 ; one output, sized for rslatch's clk_h
 Xls0 avdd dvdd vss sel0 sel0_h sel0b_h lsup
 Xls1 avdd dvdd vss sel1 sel1_h sel1b_h lsup
 Xls2 avdd dvdd vss sel2 sel2_h sel2b_h lsup

@@ -13,7 +13,7 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
         │vh        │vl                                           │
      cmp hi     cmp lo ─► rslatch (SR, dead time, steering) ─dir_h─► pulsegen ─► pulse
         ▲ clk_hi   ▲ clk_lo        ▲ clk_h        ▲ pd_h         (sync, edge detect,
-        └──────────┴─── rslatch    lsup ◄─ gclk   lsup_fs ◄─ pd   dither LFSR, clock gate) ◄─ clk, pd
+        └──────────┴─── rslatch    lsup_ck ◄ gclk lsup_fs ◄─ pd   dither LFSR, clock gate) ◄─ clk, pd
 ```
 
 ## Results

@@ -293,3 +293,23 @@ Figures in this section are from `signoff sim signoff/masvif.toml power --corner
 
 - **The reset test read 17 unknown outputs at power-on.** Its `reset_n` was declared low from time 0, which Icarus does not treat as a falling edge, so the asynchronous clears never ran and every output stayed x until the first clock edge. Fix: `reset_n` starts unknown, as it is while the supply comes up, and falls at 0.5 ns; the test then reads no unknown output.
 - **The first flow run took 7 CPU-minutes.** With the default of one thread a core, global placement of about 240 cells ran 155 CPU-seconds in 25 s, where one thread needs about 2. Fix: `NUM_CORES = 1` in `flow/config.mk`, which brought the flow to 1.5 to 2.6 CPU-minutes in three runs here, most of it detailed routing.
+
+## Clock shifter and pulse generator power
+
+The power bench at tt (`signoff sim signoff/masvif.toml power --corner tt`, rslatch, cmp and intcore extracted) read 389.4 uW with the clock shifter Xlck alone taking 45.5 uW of avdd: lsup's 2u/1u output inverters sat on both latch nodes, the unused clk_hb among them, and each latch node rose through the 0.3u/0.8u PMOS against about 6 fF of inverter gate.
+
+- **The clock shifter has a cell of its own, `cells/lsup_ck.spice`.** It keeps lsup's input inverter, thin-oxide pull-downs and thick-oxide cascodes at dvdd (F9), and the latch with its NMOS pair, and drives one output, y = a, from nl through a 1u/0.5u inverter. The load was measured, not estimated: 11.0 fF at tt into the extracted rslatch's clk_h pin (charge of one edge from an ideal 0.5 ns ramp, one-off deck), which with about 4 fF of route is the lsup bench's 15 fF. The select and swap shifters keep lsup.
+- **Tried and dropped.** Halving the pull-downs (1u thin, 1.5u cascode) drew more at slow (25.6 against 19.1 uW), since the fight with the latch PMOS lasted longer; a latch PMOS of 1.2u length with those pull-downs gave about the same current and a 1.4 ns falling delay; an output taken from nr through two inverters drew the same and moved the slow edge to the rising one (0.76 ns delay at tt). All one-off decks at 15 fF without the configuration's 1 fF a node.
+- **Power bench at tt, before and after** (runs /tmp/hB/power_before and /tmp/hB/power_ck, same bench and corner): 389.4 to 368.6 uW in all; the shifters on avdd 49.3 to 28.3 uW, Xlck alone 45.5 to 24.5 uW; rslatch 71.37 to 71.54 uW (its clock phases see the slower edges), cmp 37.63 to 37.67 uW, every other share unchanged.
+- **clk_h timing, lsup bench at each corner's supplies** (lsup against lsup_ck at the same 15 fF, clk_hb unloaded as in the macro; after from `signoff sim signoff/masvif.toml lsup --corner C`, before from the same deck with the old cell):
+
+| corner | rising delay (ns) | falling delay (ns) | 10-90 % rise (ns) | 90-10 % fall (ns) | duty (%) | shifter power (uW) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 / 1.2 V | 0.327 to 0.333 | 1.157 to 0.968 | 0.197 to 0.283 | 0.325 to 0.366 | 54.2 to 53.2 | 47.6 to 26.7 |
+| slow, 3.0 / 1.08 V | 0.529 to 0.518 | 1.369 to 1.077 | 0.279 to 0.370 | 0.308 to 0.363 | 54.3 to 52.9 | 36.7 to 21.3 |
+| fast, 3.6 / 1.32 V | 0.246 to 0.257 | 1.104 to 0.939 | 0.162 to 0.236 | 0.348 to 0.375 | 54.3 to 53.4 | 63.9 to 33.9 |
+
+  The falling delay, the longer one, is 0.17 to 0.29 ns shorter; the edges are up to 0.09 ns slower and stay inside 0.38 ns, within the 0.5 ns edges at which rslatch's own bench drives clk_h.
+- **The 1.08 V side still wins at avdd 3.6 V.** The lsup bench now reruns each corner at avdd 3.0 V and at 3.6 V with dvdd 1.08 V (`alterparam`), which no corner of the configuration holds: delay 0.99, 1.03 and 1.00 ns at tt, slow and fast models (1.33, 1.45 and 1.30 ns with lsup). One-off decks at 3.6 / 1.08 V with the ss, tt, ff and sf models at -40 and 85 C all switched full swing, worst 0.63 / 1.19 ns at ss, 85 C. With dvdd absent the clock shifter draws 0.06 nA of avdd at tt (0.19 nA at fast), `i_off_na`.
+- **The pulse generator is unchanged.** One-off deck, tt, pulse generator alone, dir_h turning every 30 clocks (17 high, 13 low), 1.2 us averaged: gating s2 and s3 through one sg13g2_lgcp_1 (enable s1 xor s2 or s2 xor s3, two xor2 and an or2) saved 0.68 uW of 12.43 uW with the pulse's edges unchanged (6 ps); adding pf to that gate (enable also top xor pulse) saved 1.55 uW but launched the pulse 0.13 ns later, through the gate's delay. Both are under 2 uW. Against them: four to five more cells, s2 sampling s1 on a clock one gate later than s1's own (a hold margin of s1's clock-to-output less the gate's delay, not measured at slow), and a clock gate's enable taken from the synchroniser's first stage. Not worth it; s1, s2, s3 and pf stay on gclk.
+- Checks run: taps at tt, slow and fast (errors 0, swap_errors 0, 25 turns, 12 levels seen), lsup at tt, slow and fast, power at tt. Not run: the wake and startup benches, the whole-circuit benches other than power, and a full `signoff run`.
