@@ -1,7 +1,9 @@
 Masvif power-down current with the clock running
-* starts in power-down, wakes at 0.1 us and powers down at 1 us, after its first top and bottom
-* turns (0.58 and 0.82 us at fast); avdd and dvdd are read apart from 2.5 to 3.5 us, 1.5 us
-* into the power-down, as before at 3 to 4 us with the power-down at 1.5 us
+* starts awake from an operating point, as the span bench does (vint held on 0.5 V and the logic
+* in reset while it is solved), and powers down at 0.7 us, after its first top and bottom turns
+* (about 0.17 and 0.45 us at tt); avdd and dvdd are read apart from 2.2 to 3.2 us, 1.5 us into the
+* power-down, as before from a wake at 0.1 us and a power-down at 1 us. The operating point of
+* the powered-down macro converged only by luck of the matrix order (design notes).
 
 .include $ROOT/cells/masvif.spice
 Vdd avdd 0 {vdd}
@@ -11,7 +13,7 @@ Vdrv vdrv 0 {dvdd}                                  ; the driver's own supply, k
 Xdrv1 clk_b clk_g vdrv 0 sg13g2_inv_1               ; the sensor chip's clock driver
 Xdrv2 clk clk_b vdrv 0 sg13g2_inv_1
 Cclk clk 0 20f                              ; estimated clock net from the sensor chip
-Vpd pd_s 0 pwl(0 {dvdd} 0.1u {dvdd} 0.1003u 0 1u 0 1.0003u {dvdd})
+Vpd pd_s 0 pwl(0 0 0.7u 0 0.7003u {dvdd})
 Rpd pd_s pd 1k
 Cpdn pd 0 10f                              ; estimated pd net
 Vref vref_s 0 1.1
@@ -22,18 +24,21 @@ Rin vin_s vin 10k
 Xdut vin vref clk pd pulse avdd dvdd 0 masvif
 Cpulse pulse 0 10f                         ; estimated load of the counter input
 
+* held only while the operating point is solved (benches/post.py, HELD)
+.ic v(xdut.vint)=0.5 v(xdut.xpg.pdb)=0 v(xdut.xpg.xicg.int_gate)=0 v(xdut.xpg.xlg.int_gate)=0 v(xdut.xrs.pdb)=0 v(xdut.xrs.q)=0
+
 * only the vectors this deck reads: the whole circuit's every node would take about 1 GB
 .save v(xdut.vint) i(Vdd) i(Vdv)
 
 .control
 set num_threads=1
-tran 1n 3.5u
+tran 1n 3.2u
 let ia = -i(Vdd)
 let idv = -i(Vdv)
-meas tran i_avdd avg ia from=2.5u to=3.5u
-meas tran i_dvdd avg idv from=2.5u to=3.5u
+meas tran i_avdd avg ia from=2.2u to=3.2u
+meas tran i_dvdd avg idv from=2.2u to=3.2u
 * vint 2 us into the power-down, printed for the datasheet; the hold's tail is the hold bench's
-meas tran v_hold find v(xdut.vint) at=3u
+meas tran v_hold find v(xdut.vint) at=2.7u
 let i_pd = (i_avdd + i_dvdd) * 1e6
 let i_avdd_ua = i_avdd * 1e6
 let i_dvdd_ua = i_dvdd * 1e6

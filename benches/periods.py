@@ -24,13 +24,18 @@ DECK = """Masvif output periods after wake, vin {vin} V
 .include {netlist}
 .include {root}/cells/masvif.spice
 
-Vdd avdd 0 {{vdd}}
-Vdv dvdd 0 {{dvdd}}
+* both supplies ramp up from 0 V in 20 ns with pd high, so the operating point is that of an
+* unpowered circuit and the power-down state comes from the transient: the operating point of
+* the powered-down macro converged only by luck of the matrix order (design notes); vint starts
+* at its hold level, as a long power-down leaves it
+Vdd avdd 0 pwl(0 0 20n {{vdd}})
+Vdv dvdd 0 pwl(0 0 20n {{dvdd}})
+.ic v(xdut.vint)=0.5
 Vclk clk_g 0 pulse(0 {{dvdd}} 5n 0.3n 0.3n 9.7n 20n)
 Xdrv1 clk_b clk_g dvdd 0 sg13g2_inv_1               ; the sensor chip's clock driver, on dvdd
 Xdrv2 clk clk_b dvdd 0 sg13g2_inv_1
 Cclk clk 0 20f                                      ; estimated clock net from the sensor chip
-Vpd pd_s 0 pwl(0 {{dvdd}} {release} {{dvdd}} {release_end} 0)
+Vpd pd_s 0 pwl(0 0 20n {{dvdd}} {release} {{dvdd}} {release_end} 0)
 Rpd pd_s pd 1k
 Cpdn pd 0 10f                                       ; estimated pd net
 Vref vref_s 0 1.1
