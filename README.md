@@ -75,7 +75,7 @@ The corner crossings (`make crossings`) are recorded in doc/crossings.md.
 
 Two commands set everything up:
 
-- `make` installs the Python packages the project imports (NumPy, gdstk, pytest) if they are missing, simulates the whole circuit at typical (tt, 3.3 V, 27 C, core schematic) and prints the period in clocks and the frequency at 1.3, 1.4 and 1.5 V, then runs full conversions at those inputs on the calibrated model (`model/params_tt.json`) and through the SystemVerilog control in Icarus, and prints the counts. It takes a few minutes.
+- `make` installs the Python packages the project imports (NumPy, gdstk, pytest) if they are missing, simulates the whole circuit at typical (tt, 3.3 V, 27 C, core schematic) and prints the period in clocks and the frequency at 1.3, 1.4 and 1.5 V, then runs full conversions at those inputs on the calibrated model (`model/params_tt.json`) and through the SystemVerilog control in Icarus, and prints the counts. Its three whole-circuit runs start awake from an operating point and stop after their fourth pulse: about 19 CPU-minutes, so about 8 minutes on three cores and 20 on one (1156 CPU-seconds and 7.8 minutes elapsed, design notes).
 - `make test` is CI (`.ci/run` installs what it needs and calls it): the unit tests of the measurement code, the model and the flow's report readers, `make layout`, `make rules`, then `signoff run` whole on each configuration in `signoff/` side by side, then the open items of `signoff/pending`, the CPU time of each configuration and the elapsed time.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification from the benches here; only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list). It also needs ngspice 45, KLayout, Magic and netgen as signoff uses them, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (ahead of any older one on PATH), Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, and Python 3; `make plots` also needs matplotlib.

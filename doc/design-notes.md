@@ -271,6 +271,9 @@ Figures in this section are from `signoff sim signoff/masvif.toml power --corner
 - **On the schematic the gating costs more than it saves.** The steering bench's schematic current went from 10.10 to 11.13 uA: the added NOR and inverter cost about 20 fC in each active clock, and without wiring an idle clock saves only about 30 fC. It pays with the drawn straps, where an idle clock saves 211 fC (extracted steering run: 16.8 uA in an idle clock before, 6.3 uA after).
 - **The turn is slower by 0.07 ns.** q and qb now run about 23 um further, over the new gates: extracted at tt, the latch's own delay went from 0.75 to 0.84 ns and the turn (clock edge to up off) from 3.50 to 3.57 ns. The model takes latency from its calibration; the committed parameters were not regenerated for it.
 - **The chain's keepers now dominate its cost.** Their long gates take about 165 fC in each active clock, about 0.75 pC a turn. Left as they are.
+- **Every whole-circuit bench now starts from an operating point that converges by construction.** The span, power and pd benches and `make`'s runs start awake: pd low from t = 0, vint held on 0.5 V and each store that a wake finds reset held in reset by `.ic` while the operating point is solved (`HELD` in benches/post.py; the span and power posts check that each held node is in the circuit and that no operating point fell back to a transient one). The periods bench keeps its wake, as its rows are read after one, and ramps both supplies up from 0 V in 20 ns with pd high; the whole bench already started unpowered. None of them solves the powered-down macro's operating point any more. The power bench from the awake start read 371.85 uW against 369.81 from a wake, both with the gated latch and the old clock shifter (`signoff sim ... power --corner tt`, 5 against 7 minutes): its periods now start settled.
+- **`make` took 26 CPU-minutes.** Its three whole-circuit runs at tt (schematic) woke from power-down and ran 5.5, 4.5 and 3.5 us for two periods after the first. From the awake start, stopped about 0.15 us after the fourth pulse (3.1, 2.5 and 2.0 us), they print three periods each: 1156 CPU-seconds, 7.8 minutes on three cores (`/usr/bin/time python3 benches/convert.py` on 5510c6d with the awake start, the old clock shifter; periods 44 44 46, 34 34 34 and 28 28 28 clocks). The earlier runs with the wake, stopped at 3.8 us at 1.3 V, ended one pulse short: the first pulse came at 1.13 us.
+- **The model's parameters were regenerated** (`model/params_*.json`, model bench at each corner on 6db0851): with the gated latch the calibrated latency t_L moved from 3.93 to 3.77 ns at tt, 3.99 to 4.02 at slow and 3.53 to 3.57 at fast; the currents and the window came out as before.
 
 ## Steering at the turns
 
@@ -300,7 +303,7 @@ The power bench at tt (`signoff sim signoff/masvif.toml power --corner tt`, rsla
 
 - **The clock shifter has a cell of its own, `cells/lsup_ck.spice`.** It keeps lsup's input inverter, thin-oxide pull-downs and thick-oxide cascodes at dvdd (F9), and the latch with its NMOS pair, and drives one output, y = a, from nl through a 1u/0.5u inverter. The load was measured, not estimated: 11.0 fF at tt into the extracted rslatch's clk_h pin (charge of one edge from an ideal 0.5 ns ramp, one-off deck), which with about 4 fF of route is the lsup bench's 15 fF. The select and swap shifters keep lsup.
 - **Tried and dropped.** Halving the pull-downs (1u thin, 1.5u cascode) drew more at slow (25.6 against 19.1 uW), since the fight with the latch PMOS lasted longer; a latch PMOS of 1.2u length with those pull-downs gave about the same current and a 1.4 ns falling delay; an output taken from nr through two inverters drew the same and moved the slow edge to the rising one (0.76 ns delay at tt). All one-off decks at 15 fF without the configuration's 1 fF a node.
-- **Power bench at tt, before and after** (runs /tmp/hB/power_before and /tmp/hB/power_ck, same bench and corner): 389.4 to 368.6 uW in all; the shifters on avdd 49.3 to 28.3 uW, Xlck alone 45.5 to 24.5 uW; rslatch 71.37 to 71.54 uW (its clock phases see the slower edges), cmp 37.63 to 37.67 uW, every other share unchanged.
+- **Power bench at tt, before and after** (one run before and one after, same bench and corner, on the power bench of a44e2d7): 389.4 to 368.6 uW in all; the shifters on avdd 49.3 to 28.3 uW, Xlck alone 45.5 to 24.5 uW; rslatch 71.37 to 71.54 uW (its clock phases see the slower edges), cmp 37.63 to 37.67 uW, every other share unchanged.
 - **clk_h timing, lsup bench at each corner's supplies** (lsup against lsup_ck at the same 15 fF, clk_hb unloaded as in the macro; after from `signoff sim signoff/masvif.toml lsup --corner C`, before from the same deck with the old cell):
 
 | corner | rising delay (ns) | falling delay (ns) | 10-90 % rise (ns) | 90-10 % fall (ns) | duty (%) | shifter power (uW) |
