@@ -65,9 +65,9 @@ XNds dirn dir_h 0 0 sg13_hv_nmos w=1u l=0.45u
 
 .control
 set num_threads=1
-save time v(clk_h) v(pd_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd) v(xdut.ckc)
+save time v(clk_h) v(pd_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd)
 tran 0.05n 900n
-linearize v(clk_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd) v(xdut.ckc)
+linearize v(clk_h) v(hip) v(lop) v(up) v(dn) v(dir_h) v(clk_hi) v(clk_lo) i(vrs) v(upb) v(dnb) v(xcore.xu) v(xcore.xd)
 
 let vdd_v = v(clk_h)[0]
 let vmid = 0.5*vdd_v
@@ -262,74 +262,6 @@ while r < nrange
   let r = r + 1
 end
 
-* CHAIN CLOCK
-* The dead-time chain is clocked only in its windows. Each low phase of its gated phase ckc
-* must start within 5 ns after one of these falling edges (ns), each once: the five after
-* each turn's deciding edge, and only the first after the fifth turn, whose window
-* power-down cuts. Every low phase must reach 0.1 avdd, with no dip elsewhere: between the
-* windows, and from release to the first window, ckc stays parked high for 2.4 to 4.7 clocks.
-* The parked chain holds its state in static keepers, so a longer idle stretch is not run.
-compose chain_t values 180 200 220 240 260 340 360 380 400 420 500 520 540 560 580
-+ 640 660 680 700 720 780
-let chain_t = chain_t*1e-9
-let nchain = length(chain_t)
-let chain_hits = 0*chain_t
-let chain_errors = 0
-let dig = v(xdut.ckc) gt vmid
-let below90 = v(xdut.ckc) lt v90
-let below10 = v(xdut.ckc) lt v10
-let excursion = 0
-let deep = 0
-let i = 1
-while i < n
-  if below90[i] eq 1
-    if excursion eq 0
-      let excursion = 1
-      let deep = 0
-    end
-    if below10[i] eq 1
-      let deep = 1
-    end
-  else
-    if excursion eq 1
-      if deep eq 0
-        let chain_errors = chain_errors + 1
-        echo "runt on ckc at $&time[i]"
-      end
-      let excursion = 0
-    end
-  end
-  if dig[i] lt dig[i-1]
-    let t = time[i]
-    let found = 0
-    let j = 0
-    while j < nchain
-      if t ge chain_t[j]
-        if t lt chain_t[j] + 5e-9
-          let chain_hits[j] = chain_hits[j] + 1
-          let found = 1
-        end
-      end
-      let j = j + 1
-    end
-    if found eq 0
-      let chain_errors = chain_errors + 1
-      echo "unexpected chain clock phase at $&t"
-    end
-  end
-  let i = i + 1
-end
-let j = 0
-while j < nchain
-  if chain_hits[j] ne 1
-    let chain_errors = chain_errors + abs(chain_hits[j] - 1)
-    let phase_time = chain_t[j]
-    let phase_hits = chain_hits[j]
-    echo "chain clock phase at $&phase_time seen $&phase_hits times"
-  end
-  let j = j + 1
-end
-
 * POWER-DOWN STATE
 * Before release and after entry: both comparator clocks parked high, up on, dn off, dir_h low.
 let pd_errors = 0
@@ -345,12 +277,11 @@ meas tran m3 min v(up) from=800n to=900n > /dev/null
 meas tran m4 max v(dn) from=800n to=900n > /dev/null
 meas tran m5 max v(dir_h) from=800n to=900n > /dev/null
 let pd_errors = pd_errors + (m1 lt v90) + (m2 lt v90) + (m3 lt v90) + (m4 gt v10) + (m5 gt v10)
-let errors = errors + glitches + pd_errors + chain_errors
+let errors = errors + glitches + pd_errors
 
 echo errors = $&errors
 echo glitches = $&glitches
 echo pd_errors = $&pd_errors
-echo chain_errors = $&chain_errors
 echo dead_top_clk = $&dead_top_clk
 echo dead_bottom_clk = $&dead_bottom_clk
 echo t_latch_ns = $&t_latch_ns

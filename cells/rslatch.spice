@@ -10,8 +10,7 @@ Xsr2 qb lop pd_h q avdd vss rslatch_nor3
 
 * LOCAL CLOCK PHASES
 * The latches take these sharp local phases, never the 1 ns edges of clk_h, so the
-* C2MOS latches only see 1-1 overlap at the falling edge and 0-0 at the rising edge.
-* ckb and ck clock the turn register alone, every clock: q changes at any time.
+* C2MOS chain only sees 1-1 overlap at the falling edge and 0-0 at the rising edge.
 Xck1 clk_h ckb avdd vss rslatch_invc
 Xck2 ckb ck avdd vss rslatch_invc
 
@@ -25,37 +24,15 @@ Xl2 x1 ck ckb pd_h e eb avdd vss rslatch_latch0
 * deciding falling edge; D = 5 sets the overhead that centres the 25 to 50 clock window
 * on the turn map. F1 = e at the next falling edge, each Fk = F(k-1) one falling edge
 * later; one more clock of dead time is one more pair of latches like Xl4 and Xl5.
-Xl3 e ckbc ckc pdb f1b f1 avdd vss rslatch_latch1
-Xl4 f1b ckc ckbc pd_h x4 o4 avdd vss rslatch_latch0
-Xl5 x4 ckbc ckc pdb f2b f2 avdd vss rslatch_latch1
-Xl6 f2b ckc ckbc pd_h x6 o6 avdd vss rslatch_latch0
-Xl7 x6 ckbc ckc pdb f3b f3 avdd vss rslatch_latch1
-Xl8 f3b ckc ckbc pd_h x8 o8 avdd vss rslatch_latch0
-Xl9 x8 ckbc ckc pdb f4b f4 avdd vss rslatch_latch1
-Xl10 f4b ckc ckbc pd_h x10 o10 avdd vss rslatch_latch0
-Xl11 x10 ckbc ckc pdb f5b f5 avdd vss rslatch_latch1
-
-* CHAIN CLOCK
-* The chain has work only from the rising edge where e follows q until F5 has followed e:
-* act = e xor f5, and after pd_h every stage agrees with q = 0, so act = 0. The gate is
-* OR-type and parked high, like the steering: while act = 0, ckc = 1 and ckbc = 0, the odd
-* latches hold and the even ones pass values that already agree. e changes only while
-* act = 0, so Xl3 is shut at the edge where e moves and the two clock pairs need no
-* margin against each other. act rises in a high phase, where the parked phases equal
-* the running ones; it falls in the fifth low phase once f5 has switched, which ends that
-* low phase early for the chain: an early rising edge after Xl11 has passed its value.
-* Within the chain ckbc and ckc take the place of ckb and ck, one gate and one inverter from
-* clk_h as before, so the overlaps stay as they were: 1-1 at the falling edge, 0-0 at the
-* rising edge and at the early one. Xgc1 and Xgc2 switch only in the windows, apart from
-* Xgc1's clk_h gate; Xa1, Xa2 and Xact switch twice a turn.
-* The XNOR takes f5 in both senses after Xl11's output inverter (f5d, f5e), never f5b, so act
-* falls only once f5 has switched and Xl11's keeper holds it; f5d alone runs back along the
-* chain to the gate.
-Xa1 f5 f5d avdd vss rslatch_invm
-Xa2 f5d f5e avdd vss rslatch_invm
-Xact e f5e eb f5d actb avdd vss rslatch_oai22
-Xgc1 clk_h actb ckbc avdd vss rslatch_nor2    ; two 0.6 um PMOS in series lift ckbc as Xck1's 0.3 um one lifts ckb; the clk_h PMOS sits at the output, so while idle its stack node stays at vss and it never turns on
-Xgc2 ckbc ckc avdd vss rslatch_invc
+Xl3 e ckb ck pdb f1b f1 avdd vss rslatch_latch1
+Xl4 f1b ck ckb pd_h x4 o4 avdd vss rslatch_latch0
+Xl5 x4 ckb ck pdb f2b f2 avdd vss rslatch_latch1
+Xl6 f2b ck ckb pd_h x6 o6 avdd vss rslatch_latch0
+Xl7 x6 ckb ck pdb f3b f3 avdd vss rslatch_latch1
+Xl8 f3b ck ckb pd_h x8 o8 avdd vss rslatch_latch0
+Xl9 x8 ckb ck pdb f4b f4 avdd vss rslatch_latch1
+Xl10 f4b ck ckb pd_h x10 o10 avdd vss rslatch_latch0
+Xl11 x10 ckb ck pdb f5b f5 avdd vss rslatch_latch1
 
 * SWITCH DRIVERS
 * up = !q & !F5, dn = q & F5. upb is taken from qb, one gate ahead of q, so up stops
@@ -85,12 +62,6 @@ Xst4 nlo clk_lo avdd vss rslatch_drvc
 XMn y a vss vss sg13_hv_nmos w=0.3u l=0.45u
 XMp y a avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 .ends rslatch_inv
-
-* act's inverters toggle twice a turn: minimum widths, their edges need not be fast
-.subckt rslatch_invm a y avdd vss
-XMn y a vss vss sg13_hv_nmos w=0.3u l=0.45u
-XMp y a avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-.ends rslatch_invm
 
 .subckt rslatch_invc a y avdd vss
 XMn y a vss vss sg13_hv_nmos w=0.3u l=0.45u
@@ -143,19 +114,6 @@ XMna y a nm vss sg13_hv_nmos w=0.9u l=0.45u
 XMpa y a avdd avdd sg13_hv_pmos w=1.2u l=0.4u
 XMpb y b avdd avdd sg13_hv_pmos w=1.2u l=0.4u
 .ends rslatch_nand2d
-
-* y = !((a + b)(c + d)), act's complement. It toggles twice a turn: minimum widths, since a
-* slow edge only delays the chain's start within a high phase or its stop after f5.
-.subckt rslatch_oai22 a b c d y avdd vss
-XMpa p1 a avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-XMpb y b p1 avdd sg13_hv_pmos w=0.3u l=0.4u
-XMpc p2 c avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-XMpd y d p2 avdd sg13_hv_pmos w=0.3u l=0.4u
-XMna y a n vss sg13_hv_nmos w=0.3u l=0.45u
-XMnb y b n vss sg13_hv_nmos w=0.3u l=0.45u
-XMnc n c vss vss sg13_hv_nmos w=0.3u l=0.45u
-XMnd n d vss vss sg13_hv_nmos w=0.3u l=0.45u
-.ends rslatch_oai22
 
 .subckt rslatch_nand2 a b y avdd vss
 XMnb nm b vss vss sg13_hv_nmos w=0.6u l=0.45u

@@ -821,25 +821,14 @@ def nand2(a, b, y, wn, wp, name):
             ("G", (a, wp, 0.4), (a, wn, 0.45)), ("D", y, y)]
 
 
-def oai22(a, b, c, d, y, name):
-    """y = !((a + b)(c + d)): PMOS a then b, and c then d, in series from avdd; NMOS a and b in
-    parallel over c and d in parallel. Its inner NMOS node, on three columns, takes a level."""
-    n = f"{name}.n"
-    return [("D", y, n), ("G", (b, 0.3, 0.4), (b, 0.3, 0.45)), ("D", f"{name}.p1", y),
-            ("G", (a, 0.3, 0.4), (a, 0.3, 0.45)), ("D", "avdd", n), ("G", (c, 0.3, 0.4), (c, 0.3, 0.45)),
-            ("D", f"{name}.p2", "vss"), ("G", (d, 0.3, 0.4), (d, 0.3, 0.45)), ("D", y, n)]
-
-
-def c2mos_latch(d, en, enb, rst, x, o, name, reset_to_one, mirrored=False):
-    """C2MOS stage, reset, output inverter, then the long keeper behind a diffusion break;
-    mirrored, the keeper comes first and the clocked gate sits near the right end."""
+def c2mos_latch(d, en, enb, rst, x, o, name, reset_to_one):
+    """C2MOS stage, reset, output inverter, then the long keeper behind a diffusion break."""
     reset = ((rst, 0.6, 0.4), None) if reset_to_one else (None, (rst, 0.3, 0.45))
-    slots = [("D", "avdd", "vss"), ("G", (d, 0.6, 0.4), (d, 0.3, 0.45)),
-             ("D", f"{name}.pm", f"{name}.nm"), ("G", (enb, 0.3, 0.4), (en, 0.3, 0.45)),
-             ("D", x, x), ("G",) + reset, ("D", "avdd", "vss"),
-             ("G", (x, 0.6, 0.4), (x, 0.3, 0.45)), ("D", o, o), ("B",),
-             ("D", "avdd", "vss"), ("G", (o, 0.3, 1.5), (o, 0.3, 6.0)), ("D", x, x)]
-    return slots[::-1] if mirrored else slots
+    return [("D", "avdd", "vss"), ("G", (d, 0.6, 0.4), (d, 0.3, 0.45)),
+            ("D", f"{name}.pm", f"{name}.nm"), ("G", (enb, 0.3, 0.4), (en, 0.3, 0.45)),
+            ("D", x, x), ("G",) + reset, ("D", "avdd", "vss"),
+            ("G", (x, 0.6, 0.4), (x, 0.3, 0.45)), ("D", o, o), ("B",),
+            ("D", "avdd", "vss"), ("G", (o, 0.3, 1.5), (o, 0.3, 6.0)), ("D", x, x)]
 
 
 def via_stack(cell, x, y):
@@ -965,56 +954,41 @@ def rslatch():
 
     # LEVELS, by net
     # ckb runs twice, below and above ck, so that either phase reaches a split gate from
-    # the side it needs; the chain's gated phases ckbc and ckc take the same levels along
-    # the chain. Along the latches the clock straps keep two free levels on each side:
-    # every femtofarad on them is charged at 50 MHz. Nets whose straps never overlap share
-    # a level. A column that carries two nets (act's output above its inner node) keeps
-    # them two levels apart, so that their via stacks clear each other.
+    # the side it needs. Along the latches the clock straps keep two free levels on each
+    # side: every femtofarad on them is charged at 50 MHz. Nets whose straps never overlap
+    # share a level.
     chain_x = ("x1", "f1b", "x4", "f2b", "x6", "f3b", "x8", "f4b", "x10", "f5b")
     chain_o = ("o1", "f1", "o4", "f2", "o6", "f3", "o8", "f4", "o10", "f5")
     levels = {
-        "ckb": (0, 6), "ckbc": (0, 6), "nhi": (1,), "hip": (1,), "nlo": (2,), "lop": (2,),
-        "ck": (3,), "ckc": (3,), "clk_h": (4,), "upb": (4,), "ndn": (5,), "act.n": (5,),
-        "dn": (7,), "pd_h": (8,), "pdb": (9,), "actb": (10,), "f5e": (11,), "q": (12,),
-        "qb": (13,), "e": (14,), "eb": (15,), "f5d": (15,),
+        "ckb": (0, 6), "nhi": (1,), "hip": (1,), "nlo": (2,), "lop": (2,), "ck": (3,),
+        "clk_h": (4,), "upb": (4,), "ndn": (5,), "dn": (7,), "pd_h": (8,), "pdb": (9,),
+        "q": (12,), "qb": (13,), "e": (14,), "eb": (15,),
     }
     levels.update({net: (10,) for net in chain_x})
     levels.update({net: (11,) for net in chain_o})
 
     # FLOORPLAN, left to right
-    # Power-down inverse, set-reset latch and turn register, the turn register's clock
-    # phases, comparator clock steering, the chain's clock gate and act, the dead-time
-    # chain, switch drivers. clk_h meets its four gates side by side; ckb and ck stay over
-    # the turn register, whose latches are mirrored to bring their clocked gates next to
-    # Xck2, and ckbc and ckc stay over the chain. eb ends on act's third gate and f5d
-    # starts on its fourth, so the two share a level; f5d runs back along the chain.
+    # Clock phases and power-down inverse, comparator clock steering, set-reset latch, the
+    # dead-time chain (its first two latches form the turn register), switch drivers.
     chain = [("q", "x1", "o1"), ("x1", "e", "eb"), ("e", "f1b", "f1"), ("f1b", "x4", "o4"),
              ("x4", "f2b", "f2"), ("f2b", "x6", "o6"), ("x6", "f3b", "f3"), ("f3b", "x8", "o8"),
              ("x8", "f4b", "f4"), ("f4b", "x10", "o10"), ("x10", "f5b", "f5")]
-    latches = []
-    for number, (d, x, o) in enumerate(chain, start=1):
-        odd = number % 2 == 1
-        register = number <= 2
-        ckb, ck = ("ckb", "ck") if register else ("ckbc", "ckc")
-        en, enb, rst = (ckb, ck, "pdb") if odd else (ck, ckb, "pd_h")
-        latches.append((f"Xl{number}", c2mos_latch(d, en, enb, rst, x, o, f"l{number}", odd, register)))
     gates = [
         ("Xipd", inverter("pd_h", "pdb", 0.3, 0.6)),
-        ("Xsr1", nor2("hip", "q", "qb", 0.3, 0.6, "sr1")),
-        ("Xsr2", nor3("qb", "lop", "pd_h", "q", 0.3, 1.0, "sr2")),
-        *latches[:2],
-        ("Xck2", inverter("ckb", "ck", 0.3, 0.3)),
         ("Xck1", inverter("clk_h", "ckb", 0.3, 0.3)),
+        ("Xck2", inverter("ckb", "ck", 0.3, 0.3)),
         ("Xst1", nor3("clk_h", "e", "pd_h", "nhi", 0.3, 0.6, "st1")),
         ("Xst2", inverter("nhi", "clk_hi", 0.3, 0.9)),
         ("Xst3", nor3("clk_h", "eb", "pd_h", "nlo", 0.3, 0.6, "st3")),
         ("Xst4", inverter("nlo", "clk_lo", 0.3, 0.9)),
-        ("Xgc1", nor2("clk_h", "actb", "ckbc", 0.3, 0.6, "gc1")),
-        ("Xgc2", inverter("ckbc", "ckc", 0.3, 0.3)),
-        ("Xact", oai22("e", "f5e", "eb", "f5d", "actb", "act")),
-        ("Xa2", inverter("f5d", "f5e", 0.3, 0.3)),
-        *latches[2:],
-        ("Xa1", inverter("f5", "f5d", 0.3, 0.3)),
+        ("Xsr1", nor2("hip", "q", "qb", 0.3, 0.6, "sr1")),
+        ("Xsr2", nor3("qb", "lop", "pd_h", "q", 0.3, 1.0, "sr2")),
+    ]
+    for number, (d, x, o) in enumerate(chain, start=1):
+        odd = number % 2 == 1
+        en, enb, rst = ("ckb", "ck", "pdb") if odd else ("ck", "ckb", "pd_h")
+        gates.append((f"Xl{number}", c2mos_latch(d, en, enb, rst, x, o, f"l{number}", odd)))
+    gates += [
         ("Xup1", nand2("qb", "f5b", "upb", 0.9, 1.2, "up1")),
         ("Xup2", inverter("upb", "up", 0.45, 1.2)),
         ("Xdn0", nand2("q", "f5", "ndn", 0.6, 0.6, "dn0")),

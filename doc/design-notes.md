@@ -267,13 +267,13 @@ Figures in this section are from `signoff sim signoff/masvif.toml power --corner
 
 - **The power bench needed each block's share.** The bench (`benches/power.py`) now gives each block's avdd and dvdd pins a supply source of its own, made from `cells/masvif.spice` when it runs, and prints every share from the one run. Before any change (commit a44e2d7): 389.4 uW in all at 1.5 V, of which intcore 144.8, vi 58.5, rslatch 71.4, the clock shifter 45.5 (the other shifters 3.8), the two comparators 37.6, bias 15.3, the pulse generator 11.7 on dvdd and the mirror cell 0.2. The CI run of ab40e04 read 390.4 uW with the old deck.
 - **0 V meters in series with the shared rail failed, twice.** First the operating point: with a meter on the pulse generator's dvdd alone, gmin and source stepping failed (singular at a flip-flop's inner node), where the same deck without it converged by dynamic gmin stepping; meters on bias or rslatch alone converged. The operating point of the powered-down macro converges by luck of the matrix order. Fix: the supplies ramp up from 0 V in 20 ns with pd high, so the operating point is that of an unpowered circuit, and vint starts at its hold level by `.ic`. Then the cost: with meters the run took 15 Newton iterations a time point instead of 4 (0.35 us at tt: 237 against 50 CPU-seconds); `abstol = 1e-9` brought it back, so the meters' branch currents were what failed to converge. Fix: one ideal source a block at the rail's level, which is the same circuit as one ideal shared rail (43 CPU-seconds for the same 0.35 us).
-- **The dead-time chain was clocked every clock.** Its nine latches (Xl3 to Xl11) have work only from the edge where e follows q until F5 has followed e, about 5 of every 15 to 25 clocks. They now take ckbc and ckc, an OR-type gate parked high (like the steering): ckbc = NOR(clk_h, actb), ckc its inverse, actb = XNOR(e, f5) from one OAI22 that reads f5 through two inverters, so the window closes only after f5 has switched. While idle ckc is high and ckbc low: the odd latches hold and the even ones pass values that already agree. e changes only while the chain is parked, so the turn register's ckb/ck and the chain's ckbc/ckc need no margin against each other, and inside the chain the overlaps stay 1-1 at the falling edge and 0-0 at the rising edge. A separate gated pair for the odd and the even latches was not used: the odd latches' NMOS would open while the even latches' PMOS is still on, a race-through path the chain does not have. The redrawn row (169.43 x 14.84 um, 178 devices) puts clk_h's four gates side by side and the turn register's two latches, mirrored, beside Xck2: the always-running ckb and ck straps went from 32.7 and 23.5 fF to 5.7 and 4.0 fF; ckbc and ckc carry 25.7 and 17.8 fF, charged only in a window. `signoff run signoff/rslatch.toml` gave SIGNOFF PASS (DRC, LVS 178 devices and 83 nets, steer 0 errors at three corners, with the new chain-clock check); dead times 5.11 to 5.15 clocks (before 5.11 to 5.17). The power bench gave 369.8 uW (rslatch 50.0 uW, from 71.4).
+- **The dead-time chain was clocked every clock (a gated chain was drawn and signed off, then held back: below).** Its nine latches (Xl3 to Xl11) have work only from the edge where e follows q until F5 has followed e, about 5 of every 15 to 25 clocks. They now take ckbc and ckc, an OR-type gate parked high (like the steering): ckbc = NOR(clk_h, actb), ckc its inverse, actb = XNOR(e, f5) from one OAI22 that reads f5 through two inverters, so the window closes only after f5 has switched. While idle ckc is high and ckbc low: the odd latches hold and the even ones pass values that already agree. e changes only while the chain is parked, so the turn register's ckb/ck and the chain's ckbc/ckc need no margin against each other, and inside the chain the overlaps stay 1-1 at the falling edge and 0-0 at the rising edge. A separate gated pair for the odd and the even latches was not used: the odd latches' NMOS would open while the even latches' PMOS is still on, a race-through path the chain does not have. The redrawn row (169.43 x 14.84 um, 178 devices) puts clk_h's four gates side by side and the turn register's two latches, mirrored, beside Xck2: the always-running ckb and ck straps went from 32.7 and 23.5 fF to 5.7 and 4.0 fF; ckbc and ckc carry 25.7 and 17.8 fF, charged only in a window. `signoff run signoff/rslatch.toml` gave SIGNOFF PASS (DRC, LVS 178 devices and 83 nets, steer 0 errors at three corners, with the new chain-clock check); dead times 5.11 to 5.15 clocks (before 5.11 to 5.17). The power bench gave 369.8 uW (rslatch 50.0 uW, from 71.4).
 - **On the schematic the gating costs more than it saves.** The steering bench's schematic current went from 10.10 to 11.13 uA: the added NOR and inverter cost about 20 fC in each active clock, and without wiring an idle clock saves only about 30 fC. It pays with the drawn straps, where an idle clock saves 211 fC (extracted steering run: 16.8 uA in an idle clock before, 6.3 uA after).
 - **The turn is slower by 0.07 ns.** q and qb now run about 23 um further, over the new gates: extracted at tt, the latch's own delay went from 0.75 to 0.84 ns and the turn (clock edge to up off) from 3.50 to 3.57 ns. The model takes latency from its calibration; the committed parameters were not regenerated for it.
 - **The chain's keepers now dominate its cost.** Their long gates take about 165 fC in each active clock, about 0.75 pC a turn. Left as they are.
 - **Every whole-circuit bench now starts from an operating point that converges by construction.** The span, power and pd benches and `make`'s runs start awake: pd low from t = 0, vint held on 0.5 V and each store that a wake finds reset held in reset by `.ic` while the operating point is solved (`HELD` in benches/post.py; the span and power posts check that each held node is in the circuit and that no operating point fell back to a transient one). The periods bench keeps its wake, as its rows are read after one, and ramps both supplies up from 0 V in 20 ns with pd high; the whole bench already started unpowered. None of them solves the powered-down macro's operating point any more. The power bench from the awake start read 371.85 uW against 369.81 from a wake, both with the gated latch and the old clock shifter (`signoff sim ... power --corner tt`, 5 against 7 minutes): its periods now start settled.
 - **`make` took 26 CPU-minutes.** Its three whole-circuit runs at tt (schematic) woke from power-down and ran 5.5, 4.5 and 3.5 us for two periods after the first. From the awake start, stopped about 0.15 us after the fourth pulse (3.1, 2.5 and 2.0 us), they print three periods each: 1156 CPU-seconds, 7.8 minutes on three cores (`/usr/bin/time python3 benches/convert.py` on 5510c6d with the awake start, the old clock shifter; periods 44 44 46, 34 34 34 and 28 28 28 clocks). The earlier runs with the wake, stopped at 3.8 us at 1.3 V, ended one pulse short: the first pulse came at 1.13 us.
-- **The model's parameters were regenerated** (`model/params_*.json`, model bench at each corner on 6db0851): with the gated latch the calibrated latency t_L moved from 3.93 to 3.77 ns at tt, 3.99 to 4.02 at slow and 3.53 to 3.57 at fast; the currents and the window came out as before.
+- **The gated chain was held back: the locked count over mismatch failed with it.** With the gated latch drawn and extracted, the model bench's calibrated latency t_L moved from 3.93 to 3.77 ns at tt (3.99 to 4.02 at slow, 3.53 to 3.57 at fast; the currents and the window as before; model bench at each corner on 6db0851), shorter ck and ckb straps letting the turn register switch sooner. With parameters regenerated from those runs, mono_mc at tt (30 samples, `signoff sim signoff/masvif.toml mono_mc --corner tt --samples 30`) gave sample 19 a step of -2 counts, the locked monotonic_mismatch row missed; the same run with the committed parameters (t_L 3.93 ns) and everything else alike gave 2 to 8, as in CI. Sample 19 is the 2.8-sigma pair that already fails at fast: its count is marginal, and 0.16 ns of latency reshuffles its turns. A met locked row may not go, and parameters that no longer describe the circuit may not stay, so the gating was reverted, with the parameters of d95d5d1, until the pairs' margin over mismatch is widened (the monotonic rows' next attempt, twice the pairs' area). The gated design stays in the history (commit 683ea30: schematic, layout, the steering bench's chain-clock check, SIGNOFF PASS of `signoff/rslatch.toml`).
 
 ## Steering at the turns
 
