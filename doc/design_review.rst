@@ -217,8 +217,11 @@ named in the README's results table. "Open" means the fix is not complete and th
      - The CI budget was not priced: whole-circuit runs a sample would take CI to 290 to 395 CPU-minutes.
      - Major
      - mono_mc takes DC and short block runs a sample (about 17 CPU-seconds), no whole-circuit run; each bench's
-       CPU budget is priced in the README. Partly open: the cuts of the whole-circuit benches are later work.
-     - ``.ci/run`` CPU figures; README bench table
+       CPU budget is priced in the README from the clean-clone run of 72c1ae2. The span, power and pd benches and
+       ``make``'s runs start awake from an operating point (vint on 0.5 V, the logic held in reset) and span stops
+       at its second crossing; simulator settings were tried one at a time and none kept (design notes). Open:
+       the 140 CPU-minute and 75-minute 2-core budget is still missed (signoff/pending, ``ci_cpu_budget``).
+     - ``.ci/run`` CPU figures of the clean-clone runs of 72c1ae2 on 2 and 6 cores; README bench table
    * - N3
      - Some planned rows of the drawn blocks pass broken blocks (the mirror's linearity, a mean window, twice the
        bias current, shifters at no corner).
@@ -228,8 +231,12 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - N4
      - 250 uW cannot come from gating: the DC floor is about 199 uW and the latch's switching 80 uW.
      - Major
-     - Open: later work (a power target and named DC cuts).
-     - ``power`` bench
+     - The power bench prints each block's share from one run (each block on a supply source of its own). Three
+       attempts on the switching: the dead-time chain clocked only in its window (-21 uW, drawn and signed off,
+       held back since its shorter latency reshuffled a mismatch sample of the locked count row), a clock shifter
+       sized for its load (-21 uW, kept), the pulse generator's idle flops behind a clock gate (under 2 uW, not
+       applied). Open: 370.8 uW against the 320 uW target (signoff/pending, ``power_target``); no DC cut made.
+     - ``power`` bench in the clean-clone CI run of 72c1ae2; design notes
    * - N5
      - The macro cannot be judged in kind models: no DRC, LVS or extraction there.
      - Major
@@ -263,8 +270,9 @@ named in the README's results table. "Open" means the fix is not complete and th
    * - C5
      - The chop adds about 20 uW of DC, since the mirror branch now carries the pair's current.
      - Minor
-     - Open: later work (the power target); the active power row (<= 450 uW) is still met.
-     - ``power`` bench
+     - The shares show it: intcore takes 145.7 uW and the mirror cell 0.2 uW at tt, 1.5 V. The active power row
+       (<= 450 uW) is met at 370.8 uW; the 320 uW target is open (signoff/pending, ``power_target``).
+     - ``power`` bench in the clean-clone CI run of 72c1ae2
    * - L1
      - The slope ratio rests on matching between two cells that no layout relates, and the up and down paths'
        wiring differed (xu 3.67 against xd 5.15 fF).

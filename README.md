@@ -18,19 +18,19 @@ It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm r
 
 ## Results
 
-The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit ab40e04 (`.ci/run`, 2026-12-25, empty HOME, pinned to 6 cores; `spec/table.md` of each configuration), in which cmp, rslatch and intcore gave SIGNOFF PASS and masvif SIGNOFF OPEN, open only for the two project rows of the count over mismatch at slow and fast (signoff/pending). Worst case over the corners the row names.
+The drawn cells (cmp, rslatch, intcore) are simulated from their extracted netlists in every bench of `signoff/masvif.toml`; the other blocks (bias, vi, mirror, ladder, cint, shifters, pulsegen) are schematics. Figures are from the clean-clone CI run of commit 72c1ae2 (`.ci/run`, 2026-12-25, empty HOME, pinned to 6 cores; `spec/table.md` of each configuration), in which cmp, rslatch and intcore gave SIGNOFF PASS and masvif SIGNOFF OPEN, open only for the two project rows of the count over mismatch at slow and fast (signoff/pending). Worst case over the corners the row names.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.597 MHz | slow | core extracted | met |
+| span: f(1.5 V) - f(1.3 V), one period from 0.5 V (awake start) | >= 0.5 MHz | 0.602 MHz | slow | core extracted | met |
 | periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 46 | tt | core extracted | met |
-| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | core extracted | met |
+| periods 3 to 10 at 1.5 V | 25 to 50 clocks | 26 to 30 | tt | core extracted | met |
 | wakes and runs, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | core extracted | met |
 | up current linearity, nine inputs | <= 0.1 % of span | 0.00002 % | tt | core extracted | met (stretch met) |
 | down current linearity, nine inputs | <= 0.1 % of span | 0.0026 % | tt | core extracted | met (stretch met) |
 | wake to 1 % of settled current | <= 2 us | 0.97 us | slow | core extracted | met (stretch 1.2 us met) |
-| power-down current, clock running | <= 1 uA | 0.364 uA (avdd 0.032, dvdd 0.332) | fast | core extracted | met |
-| active power at 1.5 V | <= 450 uW | 390.4 uW | tt | core extracted | met |
+| power-down current, clock running | <= 1 uA | 0.369 uA (avdd 0.038, dvdd 0.331) | fast | core extracted | met |
+| active power at 1.5 V, each block's share printed (doc/datasheet.md) | <= 450 uW | 370.8 uW | tt | core extracted | met; the project's 320 uW target is not (pending) |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | extracted | met |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.71 mV | tt | extracted | met |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | schematic | met |
@@ -104,12 +104,14 @@ Other targets:
 
 ## CI budget
 
-CI must finish within 120 minutes on a machine that may have 2 cores; we keep its CPU time within what 2 cores finish in 100 minutes (200 CPU-minutes) and aim at 30 minutes on 8 cores. A whole-circuit transient costs about 4.3 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4, one ngspice thread; 92 % of it loading the devices at the time points that crowd each clock edge), so the benches that run it are cut to the periods they use.
+CI must finish within 120 minutes on a machine that may have 2 cores. The budget for this stage of the design is at most 140 CPU-minutes and 75 minutes pinned to 2 cores (170 and 90 once eight leaf cells are drawn, 200 and 100 with the macro); it is missed today (`signoff/pending`, `ci_cpu_budget`). A whole-circuit transient costs about 4 CPU-minutes a simulated microsecond at tt (KLU, reltol 5e-4, one ngspice thread; most of it loading the devices at the time points that crowd each clock edge), so the benches that run it are cut to the periods they use, and those that need no wake start awake from an operating point.
 
 Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and every simulation it ran):
 
 | run | cores | elapsed | CPU-minutes: masvif, cmp, rslatch, intcore, in all | verdict |
 |---|---|---|---|---|
+| commit 72c1ae2 (awake starts, the clock shifter lsup_ck, the power shares), pinned to 6 cores (`taskset -c 2-7`) | 6 | 49.4 min | 170.0, 2.1, 4.2, 0.9: 177.5 | cmp, rslatch, intcore SIGNOFF PASS; masvif SIGNOFF OPEN (the slow and fast mismatch rows, pending) |
+TWOCORE
 | commit ab40e04 (the chopped ratio, mono_mc at three corners and its fault), pinned to 6 cores (`taskset -c 2-7`) | 6 | 53.9 min | 215.8, 2.6, 5.0, 1.3: 224.7 | cmp, rslatch, intcore SIGNOFF PASS; masvif SIGNOFF OPEN (the slow and fast mismatch rows, pending) |
 | commit f02150b, pinned to 2 cores (`taskset -c 0,1`), beside the next run | 2 | 117.1 min | 218.4, 2.5, 5.3, 1.1: 227.3 | masvif SIGNOFF FAIL (the logic bench, fixed in ab40e04, and the slow mismatch row); the others PASS |
 | commit f02150b, pinned to the other 6 cores | 6 | 57.0 min | 219.7, 3.2, 5.7, 1.5: 230.1 | as the 2-core run |
@@ -119,28 +121,28 @@ Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and ev
 | commit 85ee7ce, pinned to the other 6 cores at the same time | 6 | 48.4 min | 178.0, 2.9, 5.4, 0.7: 186.9 | all four SIGNOFF PASS |
 | commit b11ed66, before the last cuts (design notes) | 8 | 50.6 min | 212.4, 3.3, 5.5, 0.8: 221 | all four SIGNOFF PASS |
 
-Since the chopped ratio the CPU budget is missed: mono_mc adds about 34 CPU-minutes for its 90 samples and 20 for its fault's 30 (the run folders of f02150b), and the whole-circuit benches did not get cheaper, so CI takes 225 to 230 CPU-minutes and 117 minutes on 2 cores, against 200 and 100 (signoff/pending, `ci_cpu_budget`). Cutting it is the next work. Between 85ee7ce and 0a02b6a only the control (its sleep counter), the logic bench, the flow's hold margin and the new `hold` bench (three runs of a few seconds) changed. The CPU budget is met in each run, but the same benches cost 18 % more in the run of 7443f7b than in that of 0a02b6a (every bench alike, by the run folders: the periods run 44 against 37 minutes), so the margin is between 1 and 32 CPU-minutes with the machine's speed; the 30-minute aim is not met: the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 37 minutes, and the faults run after every bench (signoff/pending, `ci_budget`; design notes).
-
-Each bench's budget, against the run folders of the CI run of 0a02b6a (elapsed of each run, one ngspice thread each, with the other runs on the machine; the periods bench runs its two inputs side by side):
+Each bench's budget, against the run folders of the 6-core CI run of 72c1ae2 (elapsed of each run, one ngspice thread each, with the other runs on the machine, summed over its corners and samples):
 
 | bench | runs | minutes | budget, minutes |
 |---|---|---|---|
-| periods (1.3 V to 10.0 us and 1.5 V to 6.8 us since 0a02b6a, two processes) | 1 | 37 elapsed, 63 of CPU | 65 |
-| span | 3 | 46 | 48 |
-| whole (supply sequence, wake and run, 8.15 us) | 3 | 30 | 32 |
-| power | 1 | 9 | 10 |
-| pd | 1 | 8 | 9 |
-| taps, and again under its fault | 2 | 7 | 8 |
-| model | 3 | 4 | 5 |
-| mono_mc (30 samples a corner; DC of four steering states and three threshold runs a sample) | 90 | 34 (22 s a sample; run folders of the CI run of f02150b; 27 of CPU alone, runs of 3982781) | 36 |
-| mono_mc under its fault (swap tied off, 30 samples at tt) | 30 | 20 (41 s a sample, beside the other faults; f02150b) | 22 |
-| offset (30 samples) | 30 | 4 | 5 |
-| cmp thresholds | 1 | 3 | 3 |
-| flow | 1 | 3 | 4 |
-| wake, vi (30 samples), startup, lin, hold, stab, logic, other faults | 75 | 4 | 5 |
-| `cmp.toml` offset (30 samples, extracted) | 30 | 2.4 of CPU | 3 |
-| `rslatch.toml` steer | 3 | 4.5 of CPU | 5 |
-| `intcore.toml` headroom | 3 | 0.6 of CPU | 1 |
+| periods (1.3 V to 10.0 us and 1.5 V to 6.8 us after a wake, two processes) | 1 | 38.9 and 27.2: 66 of CPU | 70 |
+| mono_mc (30 samples a corner; DC of four steering states and three threshold runs a sample) | 90 | 30.5 | 33 |
+| whole (supply sequence, wake and run, 8.15 us) | 3 | 27.8 | 30 |
+| span (awake start, one period at each input, stopped at its second crossing) | 3 | 23.5 | 26 |
+| mono_mc under its fault (swap tied off, 30 samples at tt) | 30 | 10 elapsed, beside the other faults | 12 |
+| pd (awake start, power-down at 0.7 us, read to 3.2 us) | 1 | 7.3 | 8 |
+| power (awake start, two periods, each block on its own source) | 1 | 7.2 | 8 |
+| model | 3 | 4.4 | 5 |
+| taps, and again under its fault | 2 | 4.0 and 4 | 9 |
+| offset (30 samples) | 30 | 4.0 | 5 |
+| flow | 1 | 2.5 | 3 |
+| cmp thresholds | 1 | 2.4 | 3 |
+| wake, vi (30 samples), startup, lin, hold, stab, logic, the other two faults | 75 | 3.6 | 5 |
+| `cmp.toml` offset (30 samples, extracted) | 30 | 2.1 of CPU | 3 |
+| `rslatch.toml` steer | 3 | 4.2 of CPU | 5 |
+| `intcore.toml` headroom | 3 | 0.9 of CPU | 1 |
+
+The earlier runs are kept above for comparison: since ab40e04 the span bench starts awake and stops at its second crossing (from 53 to 23.5 minutes), the power and pd benches start awake, and the whole-circuit benches cost the same a microsecond as before (the gated latch, since held back, did not change it: span at tt 336 against 332 CPU-seconds). Simulator settings tried one at a time on the span run (edge time, step cap, maxord, trtol, vntol, abstol, chgtol, trap) moved its figure by 5 to 160 ppm or more and none was kept (design notes). The 30-minute aim on 8 cores stays out of reach (`ci_budget`): the 1.3 V periods run alone is 10 us of the whole circuit on one thread, 39 minutes.
 
 ## Ports
 

@@ -49,7 +49,7 @@ A conversion runs as follows:
 
 Counts run from about 1790 (1.5 V, tt) to about 3180 (1.3 V, slow) on the calibrated model; with the wake (about 50 clocks to the first pulse) and the two discarded periods a conversion lasts about 1900 to 3350 clocks (38 to 67 us). The 13-bit counter saturates at 8191 with overflow set (an input below about 1.15 V at tt); with no pulse for 256 clocks (vin at or below vref, or a stalled macro) the conversion ends with timeout set. The control's input path takes two clocks, so the first pulse must come within 254 clocks (5 us) of the release; the macro's first pulse comes about 1 us after it at slow. Back-to-back conversions add the 1024-clock sleep between them.
 
-pd may be set at any time, also mid-ramp. The hold switch then ties vint to the ladder's vhold tap. vhold sits among the dither taps, so vint's charge is shared at once with the taps' 2 pF capacitors (vint falls most of the way within about 0.1 us) and then drains to vref through the string's 60 kohm with a time constant of 2.27 us at tt, 2.71 us at slow and 1.86 us at fast (`hold` bench, CI 0a02b6a, schematic). Until it has, every dither tap, and with it the lo threshold, sits high: by up to 74 mV just after a power-down from vint at 1.1 V. The control therefore keeps the macro asleep for 1024 clocks (20.48 us) after every power-down and after reset before it releases pd again; the taps are then within 0.040 mV of their level at slow (row hold_rest, at most 0.3 mV, a tenth of a dither step). A host that drives pd without this control must keep the same minimum power-down time. The pd bench also prints vint 2 us into the power-down: 13.1 mV off 0.5 V at fast (CI 0a02b6a, core extracted).
+pd may be set at any time, also mid-ramp. The hold switch then ties vint to the ladder's vhold tap. vhold sits among the dither taps, so vint's charge is shared at once with the taps' 2 pF capacitors (vint falls most of the way within about 0.1 us) and then drains to vref through the string's 60 kohm with a time constant of 2.27 us at tt, 2.71 us at slow and 1.86 us at fast (`hold` bench, CI 0a02b6a, schematic). Until it has, every dither tap, and with it the lo threshold, sits high: by up to 74 mV just after a power-down from vint at 1.1 V. The control therefore keeps the macro asleep for 1024 clocks (20.48 us) after every power-down and after reset before it releases pd again; the taps are then within 0.040 mV of their level at slow (row hold_rest, at most 0.3 mV, a tenth of a dither step). A host that drives pd without this control must keep the same minimum power-down time. The pd bench also prints vint 2 us into the power-down: 25.5 mV off 0.5 V at fast, entered at 0.7 us from an awake start (CI 72c1ae2, core extracted; 13.1 mV in CI 0a02b6a, entered at 1 us after a wake).
 
 ## Transfer
 
@@ -91,7 +91,7 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 
 | row | limit | value | corner | source |
 |---|---|---|---|---|
-| span: f(1.5 V) - f(1.3 V), one period from 0.5 V | >= 0.5 MHz | 0.597 MHz | slow | CI ab40e04, core extracted |
+| span: f(1.5 V) - f(1.3 V), one settled period from 0.5 V | >= 0.5 MHz | 0.602 MHz | slow | CI 72c1ae2, core extracted |
 | periods 3 to 10 at 1.3 V | 25 to 50 clocks | 42 to 46 | tt | CI ab40e04, core extracted |
 | periods 3 to 10 at 1.5 V | 25 to 50 clocks | 28 to 30 | tt | CI 0a02b6a, core extracted |
 | wakes and completes a period, 10 kohm source at 1.5 V | >= 1 period | 1 | tt, slow | CI 0a02b6a, core extracted |
@@ -100,8 +100,8 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 | up and down current linearity (stretch) | <= 0.05 % of span | 0.00006 and 0.0028 % | tt | CI 0a02b6a, core extracted |
 | wake to 1 % of the settled current | <= 2 us | 0.97 us | slow | CI ab40e04, core extracted |
 | wake (stretch) | <= 1.2 us | 0.97 us | slow | CI ab40e04, core extracted |
-| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.364 uA | fast | CI ab40e04, core extracted |
-| active power at 1.5 V | <= 450 uW | 390.4 uW | tt | CI ab40e04, core extracted |
+| power-down current, avdd and dvdd, clock running | <= 1 uA | 0.369 uA | fast | CI 72c1ae2, core extracted |
+| active power at 1.5 V | <= 450 uW | 370.8 uW | tt | CI 72c1ae2, core extracted |
 | comparator offset sigma at 0.5 V, 30 samples | <= 10 mV | 4.40 mV | tt | CI 0a02b6a, extracted |
 | comparator offset sigma at 1.0 V, 30 samples | <= 10 mV | 3.72 mV | tt | CI 0a02b6a, extracted |
 | V-to-I phase margin at 1.3 and 1.5 V | >= 55 deg | 72.2 deg | fast | CI 0a02b6a, schematic |
@@ -134,10 +134,26 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 
 | figure | value | source |
 |---|---|---|
-| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 390.4 uW (avdd 378.2, dvdd 12.2 uW) | CI ab40e04, tt, core extracted |
-| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.364 uA (avdd 0.032, dvdd 0.332 uA) | CI ab40e04, fast, core extracted |
+| active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 370.8 uW (avdd 358.6, dvdd 12.3 uW) | CI 72c1ae2, tt, cmp, rslatch and intcore extracted |
+| power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.369 uA (avdd 0.038, dvdd 0.331 uA) | CI 72c1ae2, fast, cmp, rslatch and intcore extracted |
 | avdd current with dvdd absent | 0.003 uA | CI 0a02b6a, fast, core extracted |
 | current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
+
+Where the active power goes, from the same run (the power bench gives each block its own supply source; tt, 3.3 V, 1.5 V input, averaged over two whole periods; CI 72c1ae2, cmp, rslatch and intcore extracted, the rest schematics):
+
+| block | avdd, uW | dvdd, uW | what sets it |
+|---|---|---|---|
+| intcore (the up and down pairs, steered or dumped) | 145.7 | | the ramp currents, 13/8 I_R each, and the NMOS copy's branch |
+| rslatch | 72.7 | | clock phases and the eleven latches of the turn register and dead-time chain, every clock; the comparator clock drive |
+| vi | 58.5 | | I_R through MP0 (10 uA at 1.5 V) and the OTA's bias |
+| comparators, both | 37.7 | | the approached comparator's internal nodes, every clock |
+| shifters | 28.4 | 0.4 | the clock shifter (lsup_ck) every clock; the select and swap shifters once a period |
+| bias | 15.3 | | two beta-multiplier branches and the two cascode levels |
+| pulsegen | | 11.8 | the synchroniser, pulse flop and clock gates on every clock |
+| mirror cell | 0.2 | | |
+| in all | 358.6 | 12.3 | 370.8 uW |
+
+The vref pin sinks 5.4 uA net in the same run: I_R in, the ladder's 4.6 uA out. The project's target is 320 uW and is not met (`signoff/pending`, power_target).
 
 In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current. That current is drawn from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
 
