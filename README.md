@@ -111,7 +111,7 @@ Clean-clone CI runs (`.ci/run`, empty HOME; CPU time by GNU time, signoff and ev
 | run | cores | elapsed | CPU-minutes: masvif, cmp, rslatch, intcore, in all | verdict |
 |---|---|---|---|---|
 | commit 72c1ae2 (awake starts, the clock shifter lsup_ck, the power shares), pinned to 6 cores (`taskset -c 2-7`) | 6 | 49.4 min | 170.0, 2.1, 4.2, 0.9: 177.5 | cmp, rslatch, intcore SIGNOFF PASS; masvif SIGNOFF OPEN (the slow and fast mismatch rows, pending) |
-TWOCORE
+| commit 72c1ae2, pinned to 2 cores (`taskset -c 0,1`), beside the 6-core run | 2 | 99.8 min | 183.2, 2.2, 4.3, 1.0: 190.9 | as the 6-core run |
 | commit ab40e04 (the chopped ratio, mono_mc at three corners and its fault), pinned to 6 cores (`taskset -c 2-7`) | 6 | 53.9 min | 215.8, 2.6, 5.0, 1.3: 224.7 | cmp, rslatch, intcore SIGNOFF PASS; masvif SIGNOFF OPEN (the slow and fast mismatch rows, pending) |
 | commit f02150b, pinned to 2 cores (`taskset -c 0,1`), beside the next run | 2 | 117.1 min | 218.4, 2.5, 5.3, 1.1: 227.3 | masvif SIGNOFF FAIL (the logic bench, fixed in ab40e04, and the slow mismatch row); the others PASS |
 | commit f02150b, pinned to the other 6 cores | 6 | 57.0 min | 219.7, 3.2, 5.7, 1.5: 230.1 | as the 2-core run |

@@ -274,6 +274,8 @@ Figures in this section are from `signoff sim signoff/masvif.toml power --corner
 - **Every whole-circuit bench now starts from an operating point that converges by construction.** The span, power and pd benches and `make`'s runs start awake: pd low from t = 0, vint held on 0.5 V and each store that a wake finds reset held in reset by `.ic` while the operating point is solved (`HELD` in benches/post.py; the span and power posts check that each held node is in the circuit and that no operating point fell back to a transient one). The periods bench keeps its wake, as its rows are read after one, and ramps both supplies up from 0 V in 20 ns with pd high; the whole bench already started unpowered. None of them solves the powered-down macro's operating point any more. The power bench from the awake start read 371.85 uW against 369.81 from a wake, both with the gated latch and the old clock shifter (`signoff sim ... power --corner tt`, 5 against 7 minutes): its periods now start settled.
 - **`make` took 26 CPU-minutes.** Its three whole-circuit runs at tt (schematic) woke from power-down and ran 5.5, 4.5 and 3.5 us for two periods after the first. From the awake start, stopped about 0.15 us after the fourth pulse (3.1, 2.5 and 2.0 us), they print three periods each: 1156 CPU-seconds, 7.8 minutes on three cores (`/usr/bin/time python3 benches/convert.py` on 5510c6d with the awake start, the old clock shifter; periods 44 44 46, 34 34 34 and 28 28 28 clocks). The earlier runs with the wake, stopped at 3.8 us at 1.3 V, ended one pulse short: the first pulse came at 1.13 us.
 - **The gated chain was held back: the locked count over mismatch failed with it.** With the gated latch drawn and extracted, the model bench's calibrated latency t_L moved from 3.93 to 3.77 ns at tt (3.99 to 4.02 at slow, 3.53 to 3.57 at fast; the currents and the window as before; model bench at each corner on 6db0851), shorter ck and ckb straps letting the turn register switch sooner. With parameters regenerated from those runs, mono_mc at tt (30 samples, `signoff sim signoff/masvif.toml mono_mc --corner tt --samples 30`) gave sample 19 a step of -2 counts, the locked monotonic_mismatch row missed; the same run with the committed parameters (t_L 3.93 ns) and everything else alike gave 2 to 8, as in CI. Sample 19 is the 2.8-sigma pair that already fails at fast: its count is marginal, and 0.16 ns of latency reshuffles its turns. A met locked row may not go, and parameters that no longer describe the circuit may not stay, so the gating was reverted, with the parameters of d95d5d1, until the pairs' margin over mismatch is widened (the monotonic rows' next attempt, twice the pairs' area). The gated design stays in the history (commit 683ea30: schematic, layout, the steering bench's chain-clock check, SIGNOFF PASS of `signoff/rslatch.toml`).
+- **ngspice's device bypass does nothing here.** `.option bypass=1` on a 0.4 us span deck at tt gave the same 12161 iterations and 3004 time points as without it (62 s each): the kit's OSDI models are evaluated at every iteration.
+- **CI after these changes, still over its budget.** Clean-clone runs of 72c1ae2: 177.5 CPU-minutes and 49.4 minutes on 6 cores, 190.9 CPU-minutes and 99.8 minutes pinned to 2 cores, against 140 and 75 (224.7 and 117.1 before). By the 6-core run's folders the whole-circuit benches take about 130 CPU-minutes: periods 66 (two runs after a wake, 10 and 6.8 us), whole 27.8, span 23.5, pd 7.3, power 7.2; mono_mc 30.5 and its fault about 10 (`signoff/pending`, `ci_cpu_budget`).
 
 ## Steering at the turns
 
