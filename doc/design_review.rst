@@ -191,14 +191,14 @@ named in the README's results table. "Open" means the fix is not complete and th
      - The reference pin's load is misstated: the ladder draws 4.6 uA from vref also in power-down, and vref pushes
        12.3 uA into an unpowered avdd at the first operating point.
      - Major
-     - Open: later work (port tables with the load both ways, i(vref) in the pd bench, the datasheet's rule on vref
-       without avdd).
+     - Port tables give vref's current both ways and forbid driving vref without avdd. Open: i(vref) in the pd
+       bench.
      - none yet
    * - M3
      - 1 to 2 MHz holds at tt only: single periods run 48 to 52 clocks at slow, 1.3 V and 24 to 26 at fast, 1.5 V.
      - Major
-     - Open: later work (the band per corner in the README and the datasheet).
-     - none yet
+     - The band is stated at typical; the datasheet's Transfer section gives the corners' single periods (model).
+     - ``python3 -m model.convert`` at slow and fast
    * - M4
      - Power-down moves the thresholds for tens of microseconds: the hold lifts every tap by up to 74 mV, and the
        control hides it with a 1024-clock rest.
@@ -254,8 +254,8 @@ named in the README's results table. "Open" means the fix is not complete and th
      - The count's spread is jitter, not a quarter of a count: 5.5 to 6 counts rms at tt on the map with 0.42 ns a
        crossing.
      - Major
-     - Open: later work (jitter on every crossing in the model, the count's rms per corner, the datasheet's
-       figure).
+     - The datasheet's quarter-count claim is withdrawn. Open: jitter on every crossing in the model, the count's
+       rms per corner.
      - none yet
    * - C3
      - A 100-clock rest after reset would release before the ladder settles.

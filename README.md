@@ -1,6 +1,6 @@
 # Masvif
 
-Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns the 1.3 to 1.5 V DC output of a four-wire bioimpedance front end into 1 to 2 MHz pulses on a 1.2 V output, for an in-line impedance sensor chip that sleeps between readings. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V; the pulse logic uses sg13g2 standard cells on dvdd = 1.2 V.
+Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns the 1.3 to 1.5 V DC output of a four-wire bioimpedance front end into 1 to 2 MHz pulses at typical (over the corners the band moves, doc/datasheet.md) on a 1.2 V output, for an in-line impedance sensor chip that sleeps between readings. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V; the pulse logic uses sg13g2 standard cells on dvdd = 1.2 V.
 
 It is a multivibrator converter. A V-to-I loop forces the input across 40 kohm returned to a 1.1 V reference, two 1:1 pairs copy that current (13/8 I_R) as an up and a down current into 5 pF, their roles swapping once a period so that their mismatch cancels over two periods, with a small fixed branch that makes the down slope 0.4 % shallower than the up slope, away from the ratio that locks the turn phase. Two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on edges of the 50 MHz clock. After each turn both currents go to dumps for five clocks. The low threshold steps once a period over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages. These constants were chosen on a clocked-turn map (doc/turn-map.md). Only the comparator being approached is clocked. Power-down cuts the bias, parks both comparators in reset and holds the integrator at 0.5 V.
 
@@ -149,7 +149,7 @@ The earlier runs are kept above for comparison: since ab40e04 the span bench sta
 | port | dir | domain | function |
 |---|---|---|---|
 | vin | in | analog | input, 1.3 to 1.5 V, from a source of up to 10 kohm |
-| vref | in | analog | 1.1 V reference; sinks I_R (5 to 10 uA) plus the ladder's 4.6 uA |
+| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it: the reference sinks up to 5.4 uA net while converting and sources 4.6 uA in power-down. vref must not be driven while avdd is absent |
 | clk | in | dvdd | 50 MHz clock |
 | pd | in | dvdd | power-down, active high |
 | pulse | out | dvdd | one clock wide, launched by a clk rising edge, once a period on the top turn |

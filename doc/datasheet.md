@@ -1,6 +1,6 @@
 # Masvif datasheet
 
-Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns a DC input of 1.3 to 1.5 V, such as the output of a four-wire bioimpedance front end, into one pulse a period at 1 to 2 MHz on a 1.2 V output. Every period is a whole number of cycles of the 50 MHz clock. The control logic (`rtl/`, SystemVerilog) wakes the macro, counts clocks over 64 periods and holds the count, so the conversion result is a clock count. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V, the pulse logic on sg13g2 standard cells from dvdd = 1.08 to 1.32 V, over -40 to 85 C. Between readings the macro is held in power-down, where it draws well under 1 uA from avdd and dvdd (below).
+Masvif is a power-gated voltage-to-frequency converter macro for IHP SG13G2. It turns a DC input of 1.3 to 1.5 V, such as the output of a four-wire bioimpedance front end, into one pulse a period on a 1.2 V output, at 1 to 2 MHz at typical (over the corners the band moves, see Transfer). Every period is a whole number of cycles of the 50 MHz clock. The control logic (`rtl/`, SystemVerilog) wakes the macro, counts clocks over 64 periods and holds the count, so the conversion result is a clock count. The analog part runs on sg13_hv devices from avdd = 3.0 to 3.6 V, the pulse logic on sg13g2 standard cells from dvdd = 1.08 to 1.32 V, over -40 to 85 C. Between readings the macro is held in power-down, where it draws well under 1 uA from avdd and dvdd (below).
 
 Inside, a V-to-I loop forces vin - vref across 40 kohm, two 1:1 pairs copy that current (13/8 each) up and down into 5 pF, swapping roles once a period so that their mismatch cancels over two periods, with a small fixed branch that holds the down slope 0.4 % below the up slope, and two clocked StrongARM comparators at 1.0 V and about 0.5 V turn the ramp on clock edges. Both currents go to dumps for five clocks at each turn. The low threshold steps over 16 taps 3 mV apart, in the order of a 7-bit LFSR restarted at each wake, so the turn phase keeps moving and the 64-period count averages.
 
@@ -11,7 +11,7 @@ Every figure below names its run and whether it comes from the model, the schema
 | port | direction | domain | function |
 |---|---|---|---|
 | vin | in | analog | input, 1.3 to 1.5 V, from a source of up to 10 kohm |
-| vref | in | analog | 1.1 V reference. It sinks I_R = (vin - vref)/40 kohm (5 to 10 uA) and the ladder's 4.6 uA, also in power-down |
+| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it, so the reference sinks up to 5.4 uA net while converting (the two nearly cancel at 1.3 V) and sources 4.6 uA in power-down. vref must not be driven while avdd is absent: it would feed avdd through the 40 kohm and a drain junction |
 | clk | in | dvdd | 50 MHz clock, 1.2 V CMOS |
 | pd | in | dvdd | power-down, active high, 1.2 V CMOS |
 | pulse | out | dvdd | one clock wide, launched by a clk rising edge, once a period on the top turn |
@@ -67,7 +67,7 @@ The figures below come from the calibrated model: the clocked-turn map (`model/t
 | slow | 147.8 | 255.5 | 255.0 | 3.9 |
 | fast | 101.2 | 253.1 | 253.0 | 5.0 |
 
-b hardly moves with corner, while a follows R, C and the mirror ratios by some 20 %. A host that wants a straight reading takes b out with the formula above; an absolute reading needs a calibration of a at a known input.
+b hardly moves with corner, while a follows R, C and the mirror ratios by some 20 %. So the 1 to 2 MHz band holds at typical and moves with R and C over the corners. On the calibrated model, single periods leave it at 1.3 V at slow, 48 to 52 clocks (down to 0.96 MHz), and at 1.5 V at fast, 24 to 28 clocks (up to 2.08 MHz), while 64 fclk / count stays inside at 1.002 and 1.962 MHz (`python3 -m model.convert model/params_slow.json` and `params_fast.json` on commit d888f6f: periods 3 to 66 over 16 release phases, cmp, rslatch and intcore extracted in the block runs). The crossings of doc/crossings.md, such as fast transistors at -40 C, were not run for the period. A host that wants a straight reading takes b out with the formula above; an absolute reading needs a calibration of a at a known input.
 
 Full conversions on the calibrated model at tt (`make conversions`, `model/params_tt.json`), the same counts that the control's Icarus bench checks:
 
@@ -79,7 +79,7 @@ Full conversions on the calibrated model at tt (`make conversions`, `model/param
 
 The count falls monotonically with vin at every corner on the model, but with little room: the smallest step between inputs 5 mV apart is 6, 10 and 5 counts at tt, slow and fast (worst of 16 release phases; model bench on 8327b7c, core extracted), against a residue of about 4 counts rms. Over mismatch it holds for each of 30 fixed-seed samples at tt (smallest step 2 to 8 counts), and fails for 1 of 30 at slow (-5 counts) and 1 of 30 at fast (0 counts; a sample whose pairs alternate the ratio by 5 %) (mono_mc in the clean-clone CI run of f02150b, core extracted). On the map that is about 3.5 % of parts at fast, 1.5 % at tt and 0.5 % at slow (`python3 -m model.chop_study`, 200 draws). The count also moves by up to about 20 counts with the release phase at one input, which is the model's residue, not noise.
 
-The jitter is an estimate, since ngspice has no periodic noise analysis: from `.noise` of the V-to-I, the mirrors and a comparator at fixed operating points, about 0.6 ns rms a period at tt (results table), 3 % of a clock; over a conversion of 64 periods it adds about 5 ns rms, a quarter of a count, well under the residue. The comparator's share is taken at a DC point that likely reads high, and the latch's own noise is left out (doc/model.md).
+The jitter is an estimate, since ngspice has no periodic noise analysis: from `.noise` of the V-to-I, the mirrors and a comparator at fixed operating points, about 0.6 ns rms a period at tt (results table), 3 % of a clock. The count, though, counts whole clocks between top turns, so noise moves it only by whole turns: where noise carries a crossing past a clock edge, that turn waits a clock longer and the next ramp takes back its overshoot, so every later turn moves as well. The count therefore spreads by whole counts from one reading to the next, not by a fraction of one. The model puts no noise on the crossings yet, so that spread is not given here. The comparator's share is taken at a DC point that likely reads high, and the latch's own noise is left out (doc/model.md).
 
 ![transfer with its overhead term](transfer.png)
 
@@ -137,7 +137,7 @@ Figures of the clean-clone CI run of commit 0a02b6a (`spec/table.md` of each con
 | active power, avdd and dvdd, 1.5 V input, 3.3 V, 27 C | 370.8 uW (avdd 358.6, dvdd 12.3 uW) | CI 72c1ae2, tt, cmp, rslatch and intcore extracted |
 | power-down current, avdd and dvdd, clock running, 3.6 V, 85 C | 0.369 uA (avdd 0.038, dvdd 0.331 uA) | CI 72c1ae2, fast, cmp, rslatch and intcore extracted |
 | avdd current with dvdd absent | 0.003 uA | CI 0a02b6a, fast, core extracted |
-| current drawn from vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
+| current the reference sources into vref in power-down | 4.6 uA at nominal sheet resistance (about 5 uW from the reference) | design value of the 240 kohm ladder in `cells/ladder.spice`, not measured |
 
 Where the active power goes, from the same run (the power bench gives each block its own supply source; tt, 3.3 V, 1.5 V input, averaged over two whole periods; CI 72c1ae2, cmp, rslatch and intcore extracted, the rest schematics):
 
@@ -153,9 +153,9 @@ Where the active power goes, from the same run (the power bench gives each block
 | mirror cell | 0.2 | | |
 | in all | 358.6 | 12.3 | 370.8 uW |
 
-The vref pin sinks 5.4 uA net in the same run: I_R in, the ladder's 4.6 uA out. The project's target is 320 uW and is not met (`signoff/pending`, power_target).
+In the same run the reference sinks 5.4 uA net at vref: it takes I_R (10 uA at 1.5 V by design) from the macro and gives the ladder its 4.6 uA. The project's target is 320 uW and is not met (`signoff/pending`, power_target).
 
-In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current. That current is drawn from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
+In power-down the bias and the V-to-I loop are off, both comparators are parked in reset and vint is held at 0.5 V. The ladder on vref has no switch and keeps drawing its current, while I_R stops, so the reference now sources the whole ladder current. That current comes from the reference, not from avdd, so the power-down current row does not include it. It moves by about ±10 % with the rppd corner.
 
 ## Wake
 
