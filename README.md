@@ -149,7 +149,7 @@ The earlier runs are kept above for comparison: since ab40e04 the span bench sta
 | port | dir | domain | function |
 |---|---|---|---|
 | vin | in | analog | input, 1.3 to 1.5 V, from a source of up to 10 kohm |
-| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it: the reference sinks up to 5.4 uA net while converting and sources 4.6 uA in power-down. vref must not be driven while avdd is absent |
+| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it: the reference sinks up to 5.4 uA net while converting and sources 4.6 uA in power-down (design values; 5.4 uA net measured at 1.5 V, tt, power bench of CI 72c1ae2, core extracted). vref must not be driven while avdd is absent |
 | clk | in | dvdd | 50 MHz clock |
 | pd | in | dvdd | power-down, active high |
 | pulse | out | dvdd | one clock wide, launched by a clk rising edge, once a period on the top turn |

@@ -11,7 +11,7 @@ Every figure below names its run and whether it comes from the model, the schema
 | port | direction | domain | function |
 |---|---|---|---|
 | vin | in | analog | input, 1.3 to 1.5 V, from a source of up to 10 kohm |
-| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it, so the reference sinks up to 5.4 uA net while converting (the two nearly cancel at 1.3 V) and sources 4.6 uA in power-down. vref must not be driven while avdd is absent: it would feed avdd through the 40 kohm and a drain junction |
+| vref | in | analog | 1.1 V reference. The macro returns I_R = (vin - vref)/40 kohm (5 to 10 uA) into it and draws the ladder's 4.6 uA from it, so the reference sinks up to 5.4 uA net while converting and sources 4.6 uA in power-down (design values; 5.4 uA net measured at 1.5 V, tt, by the power bench of CI 72c1ae2, core extracted). At 1.3 V the two nearly cancel, and with the rppd corner the net may go either way. vref must not be driven while avdd is absent: it would feed avdd through the 40 kohm and a drain junction |
 | clk | in | dvdd | 50 MHz clock, 1.2 V CMOS |
 | pd | in | dvdd | power-down, active high, 1.2 V CMOS |
 | pulse | out | dvdd | one clock wide, launched by a clk rising edge, once a period on the top turn |
